@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------------------
+# Makefile   build, main run and tests of the bandgap macro
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+export TMPDIR ?= /tmp
+
+CTRL_V     = build/rtl/bgr_ctrl.v
+CTRL_SPICE = build/rtl/bgr_ctrl.spice
+
+.PHONY: all rtl taps check-taps unit ctrl-test signoff test clean
+
+# ------------------------------------------------------------------------------
+# Main run: the whole macro at the typical corner
+# ------------------------------------------------------------------------------
+all: rtl
+	$(SIGNOFF) sim signoff/bgr.toml whole --corner tt
+
+# ------------------------------------------------------------------------------
+# Controller netlist of kit cells
+# ------------------------------------------------------------------------------
+rtl: $(CTRL_SPICE)
+
+$(CTRL_V): rtl/bgr_ctrl.sv scripts/synth_ctrl.tcl
+	yosys -q -c scripts/synth_ctrl.tcl
+
+$(CTRL_SPICE): $(CTRL_V) scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $(CTRL_V) -o $(CTRL_SPICE)
+
+# ------------------------------------------------------------------------------
+# Generated tap network
+# ------------------------------------------------------------------------------
+taps:
+	$(PYTHON) ip/gen_taps.py > ip/bgr_taps.spice
+
+check-taps:
+	$(PYTHON) ip/gen_taps.py | cmp -s - ip/bgr_taps.spice || \
+	  { echo "ip/bgr_taps.spice differs from ip/gen_taps.py output"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+unit: check-taps
+	$(PYTHON) -m pytest -q tests
+
+ctrl-test: rtl
+	bash tests/ctrl/run.sh
+
+signoff: rtl
+	$(SIGNOFF) run signoff/bgr.toml 2>&1 | tee build/signoff.log; \
+	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+test: unit ctrl-test signoff
+
+clean:
+	rm -rf build

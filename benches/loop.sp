@@ -1,0 +1,84 @@
+bgr_analog loop gain of both amplifier loops
+* ------------------------------------------------------------------------------
+* loop.sp   phase margin of the core loop and the Kelvin buffer
+* ------------------------------------------------------------------------------
+* The blocks of bgr_analog are placed one by one so that each amplifier output
+* can carry a Tian probe, a voltage and a current injection at the break.
+.include $ROOT/benches/fixture.spice
+
+.param pcode=16 lcode=64 fcode=12
+
+* ------------------------------------------------------------------------------
+* Supply and enable
+* ------------------------------------------------------------------------------
+vvdd vdd_s 0 {vdd}
+rvdd vdd_s vdd 1
+ren  vdd en_a 10k
+xen  en_a 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
+
+* ------------------------------------------------------------------------------
+* Blocks of bgr_analog with the probes
+* ------------------------------------------------------------------------------
+xcore vdd 0 vo sense sa sb va vtap vfb vth17 vth52
++ p4 p3 p2 p1 p0 l6 l5 l4 l3 l2 l1 l0 f4 f3 f2 f1 f0 bgr_core
+xacore vdd 0 en iba1 sa sb voc bgr_amp cc=0.35 rz=1
+vpc voc vo 0 ac 0
+iic 0 voc 0 ac 0
+xabuf vdd 0 en iba2 vtap vfb vrefc bgr_amp cc=2 rz=1 sink=6 cb=8
+vpb vrefc vref 0 ac 0
+iib 0 vrefc 0 ac 0
+xc17 vdd 0 en ibc1 vth17 va hot17 bgr_cmp
+xc52 vdd 0 en ibc2 vth52 va hot52 bgr_cmp
+xsu vdd 0 en vo sa sb core_ok iba1 iba2 ibc1 ibc2 bgr_startup
+cw_vref vref 0 100f
+cw_bias1 iba1 0 20f
+cw_bias2 iba2 0 20f
+ccok core_ok 0 2f
+ch17 hot17 0 2f
+ch52 hot52 0 2f
+
+xfix vdd vref sense load
++ p4 p3 p2 p1 p0 l6 l5 l4 l3 l2 l1 l0 f4 f3 f2 f1 f0 bgr_fixture
+
+.control
+set num_threads=1
+save vo voc vref vrefc load vpc#branch vpb#branch
+
+* ------------------------------------------------------------------------------
+* Voltage injection, then current injection
+* ------------------------------------------------------------------------------
+op
+let vref_op = v(load)
+echo "vref_op_v = $&vref_op"
+alter vpc acmag=1
+alter vpb acmag=1
+ac dec 20 10 100meg
+alter vpc acmag=0
+alter vpb acmag=0
+alter iic acmag=1
+alter iib acmag=1
+ac dec 20 10 100meg
+
+* ------------------------------------------------------------------------------
+* Loop gains
+* ------------------------------------------------------------------------------
+let tvc = -ac1.v(voc)/ac1.v(vo)
+let tic = (1-vpc#branch)/vpc#branch
+let tcore = (tvc*tic-1)/(tvc+tic+2)
+let tvb = -ac1.v(vrefc)/ac1.v(vref)
+let tib = (1-vpb#branch)/vpb#branch
+let tbuf = (tvb*tib-1)/(tvb+tib+2)
+let core_db = db(tcore)
+let core_ph = 180+cph(tcore)*180/pi
+let buf_db = db(tbuf)
+let buf_ph = 180+cph(tbuf)*180/pi
+meas ac core_ugf_hz when core_db=0 fall=1
+meas ac core_pm find core_ph at=core_ugf_hz
+meas ac core_dc_db find core_db at=10
+meas ac buf_ugf_hz when buf_db=0 fall=1
+meas ac buf_pm find buf_ph at=buf_ugf_hz
+meas ac buf_dc_db find buf_db at=10
+echo "pm_deg = $&core_pm"
+echo "pm_deg = $&buf_pm"
+.endc
+.end

@@ -1,0 +1,103 @@
+=====================
+BGR1V2 Design Notes
+=====================
+
+Each note records a design failure met while building the macro, with its
+cause and the fix. A note whose fix is not yet in place says so, and the row
+it affects is on the pending list.
+
+1 Member spacing too wide
+=========================
+
+The first PTAT section was one 2 kOhm unit in parallel with a 31-unit string,
+62.5 Ohm a tap. At tt the three forced members put their inflections 46 and
+52 C apart instead of 35 C. The inflection moves about 92 C for each kOhm of R3,
+more than the hand estimate. The unit in parallel became one unit in parallel
+with three in series (0.75 of a unit), which sets 47 Ohm a tap. The members
+then sat near -0.2, 32 and 68 C (development run with a behavioural amplifier,
+schematic, tt).
+
+2 LEVEL step of 1.22 mV
+=======================
+
+A level string of 1091 units gave 1.02e-3 of VO a code at the nominal tap,
+1.22 mV at VREF. The string was lengthened to 1212 units, so the step is
+9.2e-4, about 1.1 mV.
+
+3 Every DC sweep point fell back to gmin stepping
+=================================================
+
+A trimmed sweep of 106 points took ten minutes. After the amplifiers gained
+their cascode bias networks, Newton needs 60 to 150 iterations for a 1 C step,
+and past ngspice's default limit of 50 (itl2) each point restarts with gmin
+stepping. The trim decks set itl2=400, which brought a sweep to under a
+minute. A reset after alterparam reloads the netlist (17 s or more), so each
+member is its own run with its codes in the netlist.
+
+4 Core loop phase margin of 3 degrees at ss_cold
+================================================
+
+The PTAT tree and the dummy path on the A input used normal-threshold
+switches. At ss and -20 C the taps sit at 0.87 V, where the nfet sees 0.75 V
+against a threshold of 0.91 V and the pfet 0.87 V against 1.13 V, about
+1 MOhm a switch with five in series. SB then lagged SA and the loop, acting on
+their difference, lost its phase (3 degrees, and 20.6% VREF overshoot on the
+10 us ramp). Low-threshold nfets and pfets in the PTAT tree and the dummy path
+gave 65 degrees, but the pfet_01v8_lvt devices made every DC sweep point need
+several hundred Newton iterations (7800 for eleven points against 1900). The
+switches are now nfet_01v8_lvt with a normal pfet, which gave 57 degrees at
+ss_cold (loop bench, schematic) and normal convergence.
+
+5 Buffer phase margin of 22 degrees at ff_hot
+=============================================
+
+With the default 0.5 uA output sink, the buffer's right cascode had only
+48 mV across it at 85 C. A 3 uA sink restored 76 degrees and gave the
+pull-down path after an overshoot.
+
+6 VO overshoot on the 10 us ramp (open)
+=======================================
+
+The core amplifier drives VO up by itself while VDD is still rising, before
+the bias has started, and VO peaks 7.5 to 10% above its final value. VREF does
+not follow, because the VTAP filter and the buffer are slower, so the
+specification's start-up rows are met. The fix is a start-up hold of the core
+amplifier's output stage until the bias is up.
+
+7 Member 3 for one gate delay at gate level (open)
+==================================================
+
+Going from member 1 (01) to member 2 (10) flips both bits of MEMBER, so the
+synthesised controller can show 11 for about 1 ns. The RTL never shows it. The
+analog trees see the same select bits, so the feedback tree passes a member-2
+tap (its member-3 leaves repeat member 2) for that nanosecond. The glitch is
+kept in the handover figure of the whole bench. A break-before-make register
+order is the fix.
+
+8 Kit cells missing from command benches
+========================================
+
+signoff copies the kit cells that the listed blocks use, but not the buffers
+that a command bench places around them, so the first trim deck failed on an
+unknown subcircuit. The benches now copy the few cells they need from the
+kit's library into their run folder.
+
+9 Measure on half of VDD in a control block
+===========================================
+
+A meas statement with the expression {vdd/2} is refused inside .control, so
+CORE_OK's rise time was never measured. The decks now take half of the last
+VDD sample.
+
+10 Stale member at the end of acquisition
+=========================================
+
+With a two-stage release, acquisition ended at the second clock edge after
+CORE_OK and the member register loaded the comparator sample of the first
+edge. In the whole bench at tt that edge came 6 us after CORE_OK, while VREF
+and the comparator thresholds were still rising, so member 0 was loaded at
+27 C. The output stepped from member 1 back to 0 and the debounce moved it
+again 190 us later, each time with a 12 mV transient on VREF, which also took
+the start-up overshoot to 1.01%. The release synchroniser now has three
+stages, so the register loads the sample of the second edge, at least one
+clock period after CORE_OK.

@@ -1,0 +1,79 @@
+* ------------------------------------------------------------------------------
+* bgr_core.spice   Kuijk core, level and feedback strings
+* ------------------------------------------------------------------------------
+
+.subckt bgr_core VDD VSS VO SENSE SA SB VA VTAP VFB VTH17 VTH52
++ P4 P3 P2 P1 P0 L6 L5 L4 L3 L2 L1 L0 F4 F3 F2 F1 F0
+
+* ------------------------------------------------------------------------------
+* PNP array, 3x3 common centroid
+* ------------------------------------------------------------------------------
+* Q1 is the centre device, Q2 the ring of eight around it.
+xq1  VSS VSS VA  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2a VSS VSS E2  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b VSS VSS E2  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2c VSS VSS E2  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2d VSS VSS E2  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2e VSS VSS E2  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2f VSS VSS E2  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2g VSS VSS E2  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2h VSS VSS E2  sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* ------------------------------------------------------------------------------
+* Branch A
+* ------------------------------------------------------------------------------
+* 20 kOhm segments, 2.5 uA per branch; R1A is nine of them.
+xr1a1 VO    a_1   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xr1a2 a_1   a_2   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xr1a3 a_2   a_3   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xr1a4 a_3   a_4   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xr1a5 a_4   a_5   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xr1a6 a_5   a_6   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xr1a7 a_6   a_7   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xr1a8 a_7   a_8   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xr1a9 a_8   SAR   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+* 40 kOhm under the sense point lifts the amplifier input 0.1 V above VBE
+xrsa1 SAR   a_10  VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xrsa2 a_10  VA    VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+
+* ------------------------------------------------------------------------------
+* Branch B
+* ------------------------------------------------------------------------------
+xr1b1 VO    b_1   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xr1b2 b_1   b_2   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xr1b3 b_2   b_3   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xr1b4 b_3   b_4   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xr1b5 b_4   b_5   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xr1b6 b_5   b_6   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xr1b7 b_6   b_7   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xr1b8 b_7   b_8   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xr1b9 b_8   SBT   VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+* R3 with the 40 kOhm sense lift; its length sets the inflection at tap 16
+xr3a  SBB   b_10  VSS sky130_fd_pr__res_high_po w=0.69 l=42.89
+xr3b  b_10  b_11  VSS sky130_fd_pr__res_high_po w=0.69 l=42.89
+xr3c  b_11  E2    VSS sky130_fd_pr__res_high_po w=0.69 l=42.89
+
+* ------------------------------------------------------------------------------
+* Tap strings and trees
+* ------------------------------------------------------------------------------
+xtaps VDD VSS SBT SBB SB SAR SA VO VLT SENSE VFB VTH17 VTH52
++ P4 P3 P2 P1 P0 L6 L5 L4 L3 L2 L1 L0 F4 F3 F2 F1 F0 bgr_taps
+
+* ------------------------------------------------------------------------------
+* VTAP low-pass
+* ------------------------------------------------------------------------------
+* 500 kOhm fixed ahead of the MIM, so the corner stays put whatever LEVEL is
+xrf1  VLT   vf_1  VSS sky130_fd_pr__res_high_po w=0.35 l=251
+xrf2  vf_1  VTAP  VSS sky130_fd_pr__res_high_po w=0.35 l=251
+* 3.2 pF with 0.5 MOhm, corner near 90 kHz
+xcf   VTAP  VSS   sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+cw_vo    VO   VSS 150f
+cw_sb    SB   VSS 30f
+cw_sa    SA   VSS 30f
+cw_va    VA   VSS 40f
+
+.ends bgr_core
