@@ -6,7 +6,7 @@ bgr_amp testbench, core loop and Kelvin buffer
 * ------------------------------------------------------------------------------
 * Supply, enable and bias
 * ------------------------------------------------------------------------------
-.param cc_core=0.35 rz_core=1 cc_buf=2 rz_buf=1 sink_buf=6 cb_buf=8
+.param cc_core=0.45 rz_core=1 cc_buf=2 rz_buf=1 sink_buf=6 cb_buf=12
 
 * each amplifier has a supply source of its own for its current
 vdd   vdd  0 dc {vdd} ac 0

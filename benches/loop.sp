@@ -21,10 +21,10 @@ xen  en_a 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 * ------------------------------------------------------------------------------
 xcore vdd 0 vo sense sa sb va vtap vfb vth17 vth52
 + p4 p3 p2 p1 p0 l6 l5 l4 l3 l2 l1 l0 f4 f3 f2 f1 f0 bgr_core
-xacore vdd 0 en iba1 sa sb voc bgr_amp cc=0.35 rz=1
+xacore vdd 0 en iba1 sa sb voc bgr_amp cc=0.45 rz=1
 vpc voc vo 0 ac 0
 iic 0 voc 0 ac 0
-xabuf vdd 0 en iba2 vtap vfb vrefc bgr_amp cc=2 rz=1 sink=6 cb=8
+xabuf vdd 0 en iba2 vtap vfb vrefc bgr_amp cc=2 rz=1 sink=6 cb=12
 vpb vrefc vref 0 ac 0
 iib 0 vrefc 0 ac 0
 xc17 vdd 0 en ibc1 vth17 va hot17 bgr_cmp

@@ -84,6 +84,29 @@ def composite(temps, members, switch_low, switch_high):
     return result
 
 
+def composite_sweeps(grid, sweeps, switch_low, switch_high):
+    """composite() of members swept over different ranges, read on one grid.
+
+    Each sweep is an (abscissa, values) pair; a member must cover every grid
+    point where it is the active one."""
+    if len(sweeps) != 3:
+        raise MeasureError("composite: three members needed")
+    grid = [float(t) for t in grid]
+    members = []
+    for k, (temps, volts) in enumerate(sweeps):
+        temps, volts = _series(temps, volts, "member %d" % k)
+        low, high = min(temps), max(temps)
+        members.append([interpolate(temps, volts, t, "member %d" % k) if low <= t <= high
+                        else float("nan") for t in grid])
+    result = composite(grid, [[0.0 if math.isnan(v) else v for v in m] for m in members],
+                       switch_low, switch_high)
+    for k, t in enumerate(grid):
+        active = 0 if t < switch_low else (1 if t < switch_high else 2)
+        if math.isnan(members[active][k]):
+            raise MeasureError("composite: member %d was not swept at %g C" % (active, t))
+    return result
+
+
 def box_ppm(temps, volts, span=RANGE_C, vnom=VREF_NOMINAL):
     """Box-method drift over the span, in ppm/C."""
     temps, volts = _series(temps, volts, "box")
@@ -95,9 +118,12 @@ def box_ppm(temps, volts, span=RANGE_C, vnom=VREF_NOMINAL):
     return (max(inside) - min(inside)) / (vnom * (span[1] - span[0])) * 1e6
 
 
-def step_mv(temps, lower, upper, at):
-    """Size of the step between two member curves at one temperature, in mV."""
-    return abs(interpolate(temps, upper, at, "upper member")
+def step_mv(temps, lower, upper, at, upper_temps=None):
+    """Size of the step between two member curves at one temperature, in mV.
+
+    upper_temps gives the upper member's own abscissa where it differs."""
+    upper_temps = temps if upper_temps is None else upper_temps
+    return abs(interpolate(upper_temps, upper, at, "upper member")
                - interpolate(temps, lower, at, "lower member")) * 1e3
 
 

@@ -46,7 +46,8 @@ def main():
     # trimmed sweeps
     data = trimflow.sweeps(env, slope, level, step)
     up = {m: data[(m, "up")] for m in range(3)}
-    temps_up = up[0]["x"]
+    temps_up = up[1]["x"]
+    members = [(up[m]["x"], up[m]["vref"]) for m in range(3)]
 
     # trip temperatures; the ones the controller meets must exist
     found = trips(data, env["vdd"])
@@ -60,24 +61,22 @@ def main():
             raise measure.MeasureError("no %s trip in the trimmed sweeps" % name)
         figure("trip_%s_c" % name, value)
 
-    # drift of the curve the controller follows, both directions
-    rising = measure.composite(temps_up, [up[m]["vref"] for m in range(3)],
-                               needed["rise17"], needed["rise52"])
-    # the member curves carry no hysteresis, so the falling case reuses them
-    falling = measure.composite(temps_up, [up[m]["vref"] for m in range(3)],
-                                needed["fall17"], needed["fall52"])
-    drift = max(measure.box_ppm(temps_up, rising), measure.box_ppm(temps_up, falling))
+    # drift of the curve the controller follows, both directions; the member
+    # curves carry no hysteresis, so the falling case reuses them
+    drift = max(measure.box_ppm(temps_up, measure.composite_sweeps(temps_up, members, low, high))
+                for low, high in ((needed["rise17"], needed["rise52"]),
+                                  (needed["fall17"], needed["fall52"])))
     figure("drift_ppm", drift)
 
     # steps at the nominal triggers and at every measured trip
-    curves = [up[m]["vref"] for m in range(3)]
     for lower, at in ((0, 17.0), (1, 52.0), (0, needed["rise17"]), (0, needed["fall17"]),
                       (1, needed["rise52"]), (1, needed["fall52"])):
-        figure("step_mv", measure.step_mv(temps_up, curves[lower], curves[lower + 1], at))
+        figure("step_mv", measure.step_mv(up[lower]["x"], up[lower]["vref"], up[lower + 1]["vref"],
+                                          at, up[lower + 1]["x"]))
 
-    figure("vref27_v", measure.interpolate(temps_up, curves[1], 27.0))
+    figure("vref27_v", measure.interpolate(temps_up, up[1]["vref"], 27.0))
     for member in range(3):
-        figure("inflection_m%d_c" % member, measure.inflection(temps_up, curves[member]))
+        figure("inflection_m%d_c" % member, measure.inflection(up[member]["x"], up[member]["vref"]))
     return 0
 
 

@@ -13,9 +13,7 @@ SWEEP = (-20, 85)
 def analog_deck(env, title, codes=None):
     """bgr_analog with its selects set by sources through kit buffers."""
     lines = bgrsim.preamble(env, title, ["bgr_analog.spice"])
-    # Sweep points need up to a few hundred iterations; at the default limit of
-    # 50 every point falls back to gmin stepping, ten times slower.
-    lines += [".option klu itl2=400",
+    lines += [".option klu",
               "v_vdd VDD_S 0 {vdd}",
               "r_vdd VDD_S VDD 1",
               "v_en EN_S 0 {vdd}",
@@ -67,48 +65,33 @@ def readings(env, stem="insertion"):
     return result
 
 
-# Sweep segments, each started from its own operating point.  Their ends lie
-# well away from the trigger temperatures, so the comparators start each
-# segment in a definite state.
-UP = [(-20, 5), (5, 35), (35, 65), (65, 85)]
-DOWN = {1: [(35, 5)], 2: [(65, 35)]}
+# Sweeps of each forced member, 2 C a point.  Member 0 is needed below the
+# 17 C trigger and member 2 above the 52 C one, each with margin; member 1 is
+# swept over the whole range and down through the 17 C trigger, member 2 down
+# through the 52 C one.  Under the kit's compatibility mode every point of a
+# temperature sweep restarts with gmin stepping (about 3 s), so the point
+# count sets the run time.
+SWEEPS = {0: [("up", -21, 35)],
+          1: [("up", -21, 85), ("down", 35, 5)],
+          2: [("up", 35, 85), ("down", 65, 35)]}
+STEP_C = 2
 
 
 def sweeps(env, slope, level, step, stem="trimmed"):
-    """Each member forced with the trimmed codes, swept up over the range.
-
-    Member 1 is also swept down through the 17 C trigger and member 2 down
-    through the 52 C trigger, where those members are active.  Each member is
-    its own run with the codes in the netlist, and each sweep is cut into
-    segments, because ngspice falls back to gmin stepping at every later point
-    of a long sweep or of a sweep after an alter."""
+    """Each member forced with the trimmed codes in its own run."""
     tables = {}
-    for member in range(3):
+    for member, parts in sorted(SWEEPS.items()):
         codes = bgrsim.select_codes(member, slope, level, step)
         lines = analog_deck(env, "trimmed temperature sweeps, member %d" % member, codes)
         lines += [".control", "set num_threads=1"]
-        parts = [("up", segment) for segment in UP] + [("down", s) for s in DOWN.get(member, [])]
-        paths = []
-        for k, (direction, (first, last)) in enumerate(parts):
-            path = os.path.join(env["SIGNOFF_DIR"], "%s_m%d_%d.txt" % (stem, member, k))
-            paths.append((direction, path))
-            lines += ["dc temp %g %g %g" % (first, last, 1 if last > first else -1),
+        paths = {}
+        for direction, first, last in parts:
+            path = os.path.join(env["SIGNOFF_DIR"], "%s_m%d_%s.txt" % (stem, member, direction))
+            paths[direction] = path
+            lines += ["dc temp %g %g %g" % (first, last, STEP_C if last > first else -STEP_C),
                       "wrdata %s v(VREF) v(HOT17) v(HOT52) v(xdut.VO)" % path]
         lines += [".endc"]
         bgrsim.run(env, "%s_m%d" % (stem, member), lines)
-        for direction in ("up", "down"):
-            pieces = [bgrsim.read_table(path, ["vref", "hot17", "hot52", "vo"])
-                      for kind, path in paths if kind == direction]
-            if pieces:
-                tables[(member, direction)] = join(pieces)
+        for direction, path in paths.items():
+            tables[(member, direction)] = bgrsim.read_table(path, ["vref", "hot17", "hot52", "vo"])
     return tables
-
-
-def join(pieces):
-    """Segments in sweep order, the shared end point taken once."""
-    table = {name: list(values) for name, values in pieces[0].items()}
-    for piece in pieces[1:]:
-        skip = 1 if abs(piece["x"][0] - table["x"][-1]) < 1e-9 else 0
-        for name in table:
-            table[name] += piece[name][skip:]
-    return table

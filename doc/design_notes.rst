@@ -101,3 +101,15 @@ again 190 us later, each time with a 12 mV transient on VREF, which also took
 the start-up overshoot to 1.01%. The release synchroniser now has three
 stages, so the register loads the sample of the second edge, at least one
 clock period after CORE_OK.
+
+11 Curvature constant of the trim routine (open)
+================================================
+
+The routine predicts each member from its chord and the shared curvature
+q(T) = c2 (T - 35)^2 + c3 (T - 35)^3 with c2 = -0.63 uV/C^2 and
+c3 = 1.0e-9 V/C^3, the values taken from the plan. A cubic fit of the trimmed
+member 1 sweep at tt (trim bench, schematic) gives c2 = -0.632 uV/C^2 and
+c3 = -3.3e-10 V/C^3, and member 0 gives +2.9e-10. The difference in c3 moves
+the predicted curve by about 0.1 mV at the ends of the range, so the chosen
+SLOPE can be one code off the best. The table and the routine's known-answer
+tests are to be updated together from the corner fits.

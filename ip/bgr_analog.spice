@@ -14,8 +14,8 @@ xcore   VDD VSS VO SENSE SA SB VA VTAP VFB VTH17 VTH52
 * ------------------------------------------------------------------------------
 * Amplifiers
 * ------------------------------------------------------------------------------
-xacore  VDD VSS EN IBA1 SA   SB  VO   bgr_amp cc=0.35 rz=1
-xabuf   VDD VSS EN IBA2 VTAP VFB VREF bgr_amp cc=2 rz=1 sink=6 cb=8
+xacore  VDD VSS EN IBA1 SA   SB  VO   bgr_amp cc=0.45 rz=1
+xabuf   VDD VSS EN IBA2 VTAP VFB VREF bgr_amp cc=2 rz=1 sink=6 cb=12
 
 * ------------------------------------------------------------------------------
 * Trigger comparators

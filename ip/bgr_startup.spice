@@ -68,7 +68,7 @@ xvhp  vhb vh  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2
 xvhn  vhb vh  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* VDD detector, vs high once VDD is above about 1.25 V
+* VDD detector, vs high once VDD is above about 1.25 V at tt
 * ------------------------------------------------------------------------------
 * The branch conducts only once VDD covers a VSG and a VGS, and its sink caps it
 * at 0.25 uA. Without bias the sink is off, so vs stays low.

@@ -408,3 +408,32 @@ def test_logic_level_between_thresholds_fails(volts, vdd):
 def test_logic_level_non_finite_fails(volts):
     with pytest.raises(MeasureError):
         measure.logic_level(volts, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# composite_sweeps and step_mv on separate grids
+# ------------------------------------------------------------------------------
+
+SPLIT_LOW  = ([-20.0, 0.0, 20.0, 40.0], [10.0, 10.0, 10.0, 10.0])
+SPLIT_MID  = ([-20.0, 20.0, 60.0, 85.0], [20.0, 20.0, 20.0, 20.0])
+SPLIT_HIGH = ([40.0, 60.0, 85.0], [30.0, 30.0, 30.0])
+
+
+def test_composite_sweeps_reads_each_member_on_the_grid():
+    grid = [-20.0, 0.0, 20.0, 40.0, 60.0, 85.0]
+    result = measure.composite_sweeps(grid, [SPLIT_LOW, SPLIT_MID, SPLIT_HIGH], 17.0, 52.0)
+    assert result == [10.0, 10.0, 20.0, 20.0, 30.0, 30.0]
+
+
+@pytest.mark.parametrize("low, high", [(70.0, 80.0), (17.0, 35.0)])
+def test_composite_sweeps_member_not_swept_fails(low, high):
+    grid = [-20.0, 0.0, 20.0, 35.0, 40.0, 60.0, 85.0]
+    with pytest.raises(MeasureError):
+        measure.composite_sweeps(grid, [SPLIT_LOW, SPLIT_MID, SPLIT_HIGH], low, high)
+
+
+def test_step_on_separate_grids_in_both_orders():
+    lower = ([0.0, 10.0, 20.0], [1.2000, 1.2010, 1.2020])
+    upper = ([10.0, 30.0], [1.2050, 1.2070])
+    assert measure.step_mv(lower[0], lower[1], upper[1], 15.0, upper[0]) == pytest.approx(4.0, abs=1e-9)
+    assert measure.step_mv(upper[0], upper[1], lower[1], 15.0, lower[0]) == pytest.approx(4.0, abs=1e-9)
