@@ -65,15 +65,15 @@ ch52 hot52 0 2f
 .control
 set num_threads=1
 save load vddc
-tran 0.1n 3u 0 0.5n
+tran 0.1n 1.5u 0 0.5n
 
 * ------------------------------------------------------------------------------
-* Ripple after the counter has run for 1 us
+* Ripple after the counter has run for 0.5 us
 * ------------------------------------------------------------------------------
-meas tran vmax max v(load) from=1u to=3u
-meas tran vmin min v(load) from=1u to=3u
-meas tran smax max v(vddc) from=1u to=3u
-meas tran smin min v(vddc) from=1u to=3u
+meas tran vmax max v(load) from=0.5u to=1.5u
+meas tran vmin min v(load) from=0.5u to=1.5u
+meas tran smax max v(vddc) from=0.5u to=1.5u
+meas tran smin min v(vddc) from=0.5u to=1.5u
 let ripple = (vmax-vmin)*1e6
 let supply_ripple = (smax-smin)*1e3
 echo "ripple_uv = $&ripple"

@@ -113,3 +113,44 @@ c3 = -3.3e-10 V/C^3, and member 0 gives +2.9e-10. The difference in c3 moves
 the predicted curve by about 0.1 mV at the ends of the range, so the chosen
 SLOPE can be one code off the best. The table and the routine's known-answer
 tests are to be updated together from the corner fits.
+
+12 SLOPE saturates on one mismatch seed (open)
+==============================================
+
+In the sign-off run of this revision (schematic, 8 seeds a corner) seed 7 at
+tt and at ss_cold needs SLOPE 16: the routine predicts a box of 0.48 mV there
+against 0.92 mV at code 15, and refuses the die. Its untrimmed inflection lies
+beyond the 35 C that SLOPE covers on either side. The spread comes from the
+resistor and pnp mismatch in R3 against the sense lift (R3 is the difference
+of two 40 to 62 kOhm resistors) and from the core amplifier offset. Either a
+wider SLOPE range (a longer PTAT section) or larger units in R3 and the sense
+lift is needed.
+
+13 Step at the trips above 0.4 mV (open)
+========================================
+
+On several ss_cold seeds the member step at the measured trips reaches
+0.47 to 0.80 mV. The routine predicts each step at the nominal trigger
+temperature with the plan's curvature constant (note 11), and the sweeps read
+trips on a 2 C grid, so a step is judged up to 1 C away from the real trip.
+The fit of the curvature at each corner and a finer sweep near the trips are
+the next steps.
+
+14 Whole bench at ss_cold and ff_hot (open)
+===========================================
+
+At ss_cold the member register took member 2 at the end of acquisition at
+-20 C, although the member output had shown member 0 from 10 us on. At ff_hot
+FORCE 10 gave member 2, and the member then moved through 0 and 1 before the
+next FORCE took effect, so the bench stopped on a second crossing of the
+member bit. The comparator outputs were not recorded in these runs, and the
+cause (a comparator output between the logic thresholds while its bias
+starts, or the FORCE synchroniser) is not yet found.
+
+15 Handover transient of 13 to 16 mV (open)
+===========================================
+
+Each forced handover moves VREF by 13 to 16 mV for several microseconds
+(whole bench, all corners). The feedback tap changes at once, while VO and
+VTAP follow through the core loop and the 500 kOhm and 3.2 pF filter. The
+paths are not yet matched (design review finding DR-1).
