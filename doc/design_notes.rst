@@ -117,9 +117,9 @@ tests are to be updated together from the corner fits.
 12 SLOPE saturates on one mismatch seed (open)
 ==============================================
 
-In the sign-off run of this revision (schematic, 8 seeds a corner) seed 7 at
-tt and at ss_cold needs SLOPE 16: the routine predicts a box of 0.48 mV there
-against 0.92 mV at code 15, and refuses the die. Its untrimmed inflection lies
+In the sign-off run of this revision (schematic, 8 seeds a corner) seed 7
+needs SLOPE 16 at every corner: at tt the routine predicts a box of 0.48 mV
+there against 0.92 mV at code 15, and refuses the die. Its untrimmed inflection lies
 beyond the 35 C that SLOPE covers on either side. The spread comes from the
 resistor and pnp mismatch in R3 against the sense lift (R3 is the difference
 of two 40 to 62 kOhm resistors) and from the core amplifier offset. Either a
@@ -129,8 +129,10 @@ lift is needed.
 13 Step at the trips above 0.4 mV (open)
 ========================================
 
-On several ss_cold seeds the member step at the measured trips reaches
-0.47 to 0.80 mV. The routine predicts each step at the nominal trigger
+On several seeds the member step at the measured trips reaches 0.47 to
+0.80 mV at ss_cold, 0.89 mV at tt and 0.92 mV at ff_hot. The drift of one
+seed at tt (14.4 ppm/C) and three at ff_hot (12.3 to 14.8 ppm/C) is also over
+12 ppm/C. The routine predicts each step at the nominal trigger
 temperature with the plan's curvature constant (note 11), and the sweeps read
 trips on a 2 C grid, so a step is judged up to 1 C away from the real trip.
 The fit of the curvature at each corner and a finer sweep near the trips are
@@ -154,3 +156,12 @@ Each forced handover moves VREF by 13 to 16 mV for several microseconds
 (whole bench, all corners). The feedback tap changes at once, while VO and
 VTAP follow through the core loop and the 500 kOhm and 3.2 pF filter. The
 paths are not yet matched (design review finding DR-1).
+
+16 Transient operating point in a trimmed sweep (open)
+======================================================
+
+On ss_cold seed 3 one point of the member 1 sweep failed gmin and source
+stepping, and ngspice went on from a transient operating point. The bench
+treats that as a failed simulation, so the seed gives no figures. Under the
+kit's compatibility mode every point of a temperature sweep starts again with
+gmin stepping, which also sets the run time (about 4 s a point).

@@ -24,11 +24,39 @@ slope, a level and a step code for each member.
 
 ## 1 Results
 
-The table gives the figures of the last `signoff run signoff/bgr.toml`. Every
-figure comes from schematics with junction areas and estimated wire loads; no
-block is drawn or extracted yet. Mismatch rows cover 8 fixed seeds.
+The table gives the figures of `signoff run signoff/bgr.toml` as run by
+`.ci/run` in a clean clone of this revision (SIGNOFF OPEN, 33 minutes on 8
+cores). Every figure comes from schematics with junction areas and estimated
+wire loads; no block is drawn or extracted yet. Mismatch rows cover 8 fixed
+seeds at each corner.
 
-RESULTS_TABLE
+| Row                    | Limit            | Worst figure                            | State   |
+|------------------------|------------------|-----------------------------------------|---------|
+| drift                  | 12 ppm/C         | 14.8 ppm/C (ff_hot), 14.4 ppm/C (tt); seed 7 refused by the trim routine | pending |
+| drift_typical          | 6 ppm/C, stretch | 4.0 to 14.4 ppm/C (tt)                  | stretch |
+| step                   | 0.4 mV           | 0.92 mV (ff_hot)                        | pending |
+| vref27                 | 1.198 to 1.202 V | 1.1997 to 1.2006 V; seed 7 refused      | pending |
+| vref27_untrimmed       | reported         | 1.1863 to 1.2262 V                      | stretch |
+| psrr_1k                | 45 dB            | 44.6 dB (ss_cold)                       | pending |
+| psrr_1m                | 20 dB            | 25.1 dB (ff_hot)                        | met     |
+| amp_pm                 | 50 degrees       | 55.3 degrees (ss_cold, core loop)       | met     |
+| startup                | 0.1%             | 0.12% (ss_cold); ff_hot bench failed    | pending |
+| startup_overshoot      | 1%               | 0.28% (ss_cold); ff_hot bench failed    | pending |
+| startup_slow           | 0.1%             | 0.110% (ss_cold)                        | pending |
+| supply_current         | 60 uA            | 22.7 uA (tt)                            | met     |
+| main_typical           | 1.198 to 1.202 V | 1.2001 V (tt)                           | met     |
+| main                   | 1                | 0 (ss_cold); ff_hot bench failed        | pending |
+| model_agreement        | 0.3 mV           | no model yet                            | pending |
+| ripple                 | reported         | 10 uV (tt)                              | stretch |
+| logic_bench, logic_reset, flow_violations, flow_slack | | not built yet            | pending |
+| startup_slow_overshoot | 1% (own)         | 9.7% (ss_cold)                          | pending |
+| startup_en             | 0.1% (own)       | 0.19% (ss_cold)                         | pending |
+| startup_en_overshoot   | 1% (own)         | 0.26% (ff_hot)                          | met     |
+| psrr_vref_op           | 1.10 to 1.30 V (own) | 1.132 to 1.275 V                    | met     |
+
+The whole bench also reports the forced handover transient, 13 to 16 mV at
+tt and ss_cold, and the time CORE_OK rises, 7.9 to 11.3 us after the start of
+the 10 us supply ramp.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list, signoff/pending, which
