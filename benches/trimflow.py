@@ -7,7 +7,6 @@ import os
 import bgrsim
 
 INSERTIONS = (27.0, 70.0)
-SWEEP = (-20, 85)
 
 
 def analog_deck(env, title, codes=None):

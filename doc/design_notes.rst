@@ -27,12 +27,16 @@ A level string of 1091 units gave 1.02e-3 of VO a code at the nominal tap,
 3 Every DC sweep point fell back to gmin stepping
 =================================================
 
-A trimmed sweep of 106 points took ten minutes. After the amplifiers gained
-their cascode bias networks, Newton needs 60 to 150 iterations for a 1 C step,
-and past ngspice's default limit of 50 (itl2) each point restarts with gmin
-stepping. The trim decks set itl2=400, which brought a sweep to under a
-minute. A reset after alterparam reloads the netlist (17 s or more), so each
-member is its own run with its codes in the netlist.
+A trimmed sweep of 106 points took ten minutes. Outside sign-off the same
+deck converged in about 30 Newton iterations a point, but sign-off runs
+ngspice with the kit's compatibility mode (ngbehavior=hsa), and in that mode
+every point of a temperature sweep restarts with gmin stepping, about 3 s a
+point. Raising itl2, gmin or the tolerances did not change this, and a sweep
+without the mode read a 70 uV jump that the mode does not show, so the mode
+was kept. The trim decks now sweep 2 C a point and only over the range where
+each member is needed (141 points a seed). A reset after alterparam reloads
+the netlist (17 s or more), so each member is its own run with its codes in
+the netlist. The trips are read on the 2 C grid, within 1 C.
 
 4 Core loop phase margin of 3 degrees at ss_cold
 ================================================
