@@ -69,6 +69,10 @@ def crossing(xs, ys, level, edge, what="signal"):
     return found[0]
 
 
+def active_member(temp, switch_low, switch_high):
+    return 0 if temp < switch_low else (1 if temp < switch_high else 2)
+
+
 def composite(temps, members, switch_low, switch_high):
     """The curve seen with member 0 below switch_low, 1 up to switch_high, 2 above."""
     if len(members) != 3:
@@ -79,8 +83,7 @@ def composite(temps, members, switch_low, switch_high):
     temps = [float(t) for t in temps]
     result = []
     for k, t in enumerate(temps):
-        member = 0 if t < switch_low else (1 if t < switch_high else 2)
-        result.append(curves[member][k])
+        result.append(curves[active_member(t, switch_low, switch_high)][k])
     return result
 
 
@@ -91,19 +94,16 @@ def composite_sweeps(grid, sweeps, switch_low, switch_high):
     point where it is the active one."""
     if len(sweeps) != 3:
         raise MeasureError("composite: three members needed")
-    grid = [float(t) for t in grid]
-    members = []
-    for k, (temps, volts) in enumerate(sweeps):
-        temps, volts = _series(temps, volts, "member %d" % k)
-        low, high = min(temps), max(temps)
-        members.append([interpolate(temps, volts, t, "member %d" % k) if low <= t <= high
-                        else float("nan") for t in grid])
-    result = composite(grid, [[0.0 if math.isnan(v) else v for v in m] for m in members],
-                       switch_low, switch_high)
-    for k, t in enumerate(grid):
-        active = 0 if t < switch_low else (1 if t < switch_high else 2)
-        if math.isnan(members[active][k]):
-            raise MeasureError("composite: member %d was not swept at %g C" % (active, t))
+    if not switch_low < switch_high:
+        raise MeasureError("composite: switch points out of order")
+    members = [_series(temps, volts, "member %d" % k) for k, (temps, volts) in enumerate(sweeps)]
+    result = []
+    for t in [float(t) for t in grid]:
+        member = active_member(t, switch_low, switch_high)
+        temps, volts = members[member]
+        if not min(temps) <= t <= max(temps):
+            raise MeasureError("composite: member %d was not swept at %g C" % (member, t))
+        result.append(interpolate(temps, volts, t, "member %d" % member))
     return result
 
 

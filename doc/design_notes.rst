@@ -56,16 +56,19 @@ ss_cold (loop bench, schematic) and normal convergence.
 =============================================
 
 With the default 0.5 uA output sink, the buffer's right cascode had only
-48 mV across it at 85 C. A 3 uA sink restored 76 degrees and gave the
-pull-down path after an overshoot.
+48 mV across it at 85 C (loop bench, schematic, ff_hot). A 3 uA sink restored
+76 degrees and gave the pull-down path after an overshoot. The sink was later
+raised to 6 uA with a 12 pF cascode-gate filter for 1 MHz rejection, which
+leaves 56.7 degrees at ff_hot in the clean-clone sign-off run.
 
 6 VO overshoot on the 10 us ramp (open)
 =======================================
 
 The core amplifier drives VO up by itself while VDD is still rising, before
-the bias has started, and VO peaks 7.5 to 10% above its final value. VREF does
-not follow, because the VTAP filter and the buffer are slower, so the
-specification's start-up rows are met. The fix is a start-up hold of the core
+the bias has started, and VO peaks 5.6 to 8.7% above its final value
+(development deck with a 10 us ramp, schematic, all three corners). VREF does
+not follow, because the VTAP filter and the buffer are slower: the whole bench
+reads at most 0.28% of VREF overshoot. The fix is a start-up hold of the core
 amplifier's output stage until the bias is up.
 
 7 Member 3 for one gate delay at gate level (open)
@@ -98,7 +101,7 @@ VDD sample.
 
 With a two-stage release, acquisition ended at the second clock edge after
 CORE_OK and the member register loaded the comparator sample of the first
-edge. In the whole bench at tt that edge came 6 us after CORE_OK, while VREF
+edge. In the whole bench at tt (schematic) that edge came 6 us after CORE_OK, while VREF
 and the comparator thresholds were still rising, so member 0 was loaded at
 27 C. The output stepped from member 1 back to 0 and the debounce moved it
 again 190 us later, each time with a 12 mV transient on VREF, which also took
