@@ -31,12 +31,16 @@ $(CTRL_SPICE): $(CTRL_V) scripts/netlist_spice.py
 # ------------------------------------------------------------------------------
 # Generated tap network
 # ------------------------------------------------------------------------------
+TAPS = ptat strings
+
 taps:
-	$(PYTHON) ip/gen_taps.py > ip/bgr_taps.spice
+	for part in $(TAPS); do $(PYTHON) ip/gen_taps.py $$part > ip/bgr_$$part.spice; done
 
 check-taps:
-	$(PYTHON) ip/gen_taps.py | cmp -s - ip/bgr_taps.spice || \
-	  { echo "ip/bgr_taps.spice differs from ip/gen_taps.py output"; exit 1; }
+	for part in $(TAPS); do \
+	  $(PYTHON) ip/gen_taps.py $$part | cmp -s - ip/bgr_$$part.spice || \
+	    { echo "ip/bgr_$$part.spice differs from ip/gen_taps.py output"; exit 1; }; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -19,17 +19,22 @@ xen  en_a 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 * ------------------------------------------------------------------------------
 * Blocks of bgr_analog with the probes
 * ------------------------------------------------------------------------------
-xcore vdd 0 vo sense sa sb va vtap vfb vth17 vth52
-+ p4 p3 p2 p1 p0 l6 l5 l4 l3 l2 l1 l0 f4 f3 f2 f1 f0 bgr_core
+xcore vdd 0 vo sa sb va p4 p3 p2 p1 p0 bgr_core
+xstr vdd 0 vo sense vtap vfb vth17 vth52
++ l6 l5 l4 l3 l2 l1 l0 f4 f3 f2 f1 f0 bgr_strings
 xacore vdd 0 en iba1 sa sb voc bgr_amp cc=0.45 rz=1
 vpc voc vo 0 ac 0
 iic 0 voc 0 ac 0
-xabuf vdd 0 en iba2 vtap vfb vrefc bgr_amp cc=2 rz=1 sink=6 cb=12
+xabuf vdd 0 core_ok iba2 vtap vfb vrefc bgr_amp cc=2 rz=1 sink=6 cb=12
 vpb vrefc vref 0 ac 0
 iib 0 vrefc 0 ac 0
 xc17 vdd 0 en ibc1 vth17 va hot17 bgr_cmp
 xc52 vdd 0 en ibc2 vth52 va hot52 bgr_cmp
 xsu vdd 0 en vo sa sb core_ok iba1 iba2 ibc1 ibc2 bgr_startup
+cw_vo vo 0 150f
+cw_sb sb 0 30f
+cw_sa sa 0 30f
+cw_va va 0 40f
 cw_vref vref 0 100f
 cw_bias1 iba1 0 20f
 cw_bias2 iba2 0 20f

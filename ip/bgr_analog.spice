@@ -8,14 +8,17 @@
 * ------------------------------------------------------------------------------
 * Core and strings
 * ------------------------------------------------------------------------------
-xcore   VDD VSS VO SENSE SA SB VA VTAP VFB VTH17 VTH52
-+       P4 P3 P2 P1 P0 L6 L5 L4 L3 L2 L1 L0 F4 F3 F2 F1 F0 bgr_core
+xcore   VDD VSS VO SA SB VA P4 P3 P2 P1 P0 bgr_core
+xstr    VDD VSS VO SENSE VTAP VFB VTH17 VTH52
++       L6 L5 L4 L3 L2 L1 L0 F4 F3 F2 F1 F0 bgr_strings
 
 * ------------------------------------------------------------------------------
 * Amplifiers
 * ------------------------------------------------------------------------------
 xacore  VDD VSS EN IBA1 SA   SB  VO   bgr_amp cc=0.45 rz=1
-xabuf   VDD VSS EN IBA2 VTAP VFB VREF bgr_amp cc=2 rz=1 sink=6 cb=12
+* The buffer is enabled by CORE_OK and holds VREF low until then, so VREF
+* cannot follow VDD while the buffer input stage lacks headroom.
+xabuf   VDD VSS CORE_OK IBA2 VTAP VFB VREF bgr_amp cc=2 rz=1 sink=6 cb=12
 
 * ------------------------------------------------------------------------------
 * Trigger comparators
@@ -31,6 +34,10 @@ xsu     VDD VSS EN VO SA SB CORE_OK IBA1 IBA2 IBC1 IBC2 bgr_startup
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
+cw_vo    VO   VSS 150f
+cw_sb    SB   VSS 30f
+cw_sa    SA   VSS 30f
+cw_va    VA   VSS 40f
 cw_vref  VREF VSS 100f
 cw_bias1 IBA1 VSS 20f
 cw_bias2 IBA2 VSS 20f

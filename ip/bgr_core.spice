@@ -1,9 +1,8 @@
 * ------------------------------------------------------------------------------
-* bgr_core.spice   Kuijk core, level and feedback strings
+* bgr_core.spice   Kuijk core with its PTAT taps
 * ------------------------------------------------------------------------------
 
-.subckt bgr_core VDD VSS VO SENSE SA SB VA VTAP VFB VTH17 VTH52
-+ P4 P3 P2 P1 P0 L6 L5 L4 L3 L2 L1 L0 F4 F3 F2 F1 F0
+.subckt bgr_core VDD VSS VO SA SB VA P4 P3 P2 P1 P0
 
 * ------------------------------------------------------------------------------
 * PNP array, 3x3 common centroid
@@ -54,26 +53,8 @@ xr3b  b_10  b_11  VSS sky130_fd_pr__res_high_po w=0.69 l=42.89
 xr3c  b_11  E2    VSS sky130_fd_pr__res_high_po w=0.69 l=42.89
 
 * ------------------------------------------------------------------------------
-* Tap strings and trees
+* PTAT taps
 * ------------------------------------------------------------------------------
-xtaps VDD VSS SBT SBB SB SAR SA VO VLT SENSE VFB VTH17 VTH52
-+ P4 P3 P2 P1 P0 L6 L5 L4 L3 L2 L1 L0 F4 F3 F2 F1 F0 bgr_taps
-
-* ------------------------------------------------------------------------------
-* VTAP low-pass
-* ------------------------------------------------------------------------------
-* 500 kOhm fixed ahead of the MIM, so the corner stays put whatever LEVEL is
-xrf1  VLT   vf_1  VSS sky130_fd_pr__res_high_po w=0.35 l=251
-xrf2  vf_1  VTAP  VSS sky130_fd_pr__res_high_po w=0.35 l=251
-* 3.2 pF with 0.5 MOhm, corner near 90 kHz
-xcf   VTAP  VSS   sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw_vo    VO   VSS 150f
-cw_sb    SB   VSS 30f
-cw_sa    SA   VSS 30f
-cw_va    VA   VSS 40f
+xptat VDD VSS SBT SBB SB SAR SA P4 P3 P2 P1 P0 bgr_ptat
 
 .ends bgr_core

@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# gen_taps.py   writes bgr_taps.spice, the unit strings and trees
+# gen_taps.py   writes the PTAT section and the two trimmed strings
 # ------------------------------------------------------------------------------
-"""Type out ip/bgr_taps.spice.
+"""Type out ip/bgr_ptat.spice and ip/bgr_strings.spice.
 
 Every ratio in the strings is a count of one res_high_po unit, so the taps
 carry no temperature coefficient of their own.  Run from the project root:
-    python3 ip/gen_taps.py > ip/bgr_taps.spice
+    python3 ip/gen_taps.py ptat > ip/bgr_ptat.spice
+    python3 ip/gen_taps.py strings > ip/bgr_strings.spice
 """
 
+import math
 import sys
 
 # ------------------------------------------------------------------------------
@@ -23,24 +25,44 @@ SWITCH = {
     # A low-threshold nfet on the PTAT side, because at ss and -20 C a 0.87 V
     # tap leaves normal devices below threshold and the core loop loses phase.
     # The pfet stays normal: low-threshold pfets made DC sweeps converge badly.
-    "ptat":  ("nfet_01v8_lvt", 1.0, 0.3, "pfet_01v8", 1.0, 0.3),
-    "level": ("nfet_01v8", 0.42, 0.3, "pfet_01v8", 0.42, 0.3),
-    "fb":    ("nfet_01v8", 2.0, 0.15, "pfet_01v8", 2.0, 0.15),
+    "ptat":   ("nfet_01v8_lvt", 1.0, 0.3, "pfet_01v8", 1.0, 0.3),
+    "level":  ("nfet_01v8", 0.42, 0.3, "pfet_01v8", 0.42, 0.3),
+    "member": ("nfet_01v8", 2.0, 0.15, "pfet_01v8", 2.0, 0.15),
 }
 
 # ------------------------------------------------------------------------------
-# String plan
+# PTAT section
 # ------------------------------------------------------------------------------
 PTAT_TAPS = 32          # 31-unit string across three quarters of a unit
-LEVEL_UNITS = 1212      # 1.1 mV of VREF per tap at 1.2 V
-LEVEL_BOTTOM = 1028     # taps 0..127 sit on nodes 1028..1155 (LEVEL 64 at 0.90)
-FB_GROUP_TAPS = 8       # one unit in parallel with a 7-unit string
-FB_BOTTOM = 589         # whole units under group 0
-FB_SPACER_01 = 10000.0  # ohms between groups 0 and 1 (member gain step at 17 C)
-FB_SPACER_12 = 12000.0  # ohms between groups 1 and 2 (member gain step at 52 C)
-FB_TOP = 44             # whole units above group 2 up to SENSE
-FB_TH17 = 388           # threshold nodes, counted from VSS
-FB_TH52 = 355
+
+# ------------------------------------------------------------------------------
+# Member string on VO, counted in units from VSS
+# ------------------------------------------------------------------------------
+# Three groups of eight taps, member 2 lowest.  A group is one unit in
+# parallel with a seven-unit string, so its taps lie an eighth of a unit
+# apart, which is the STEP code.
+MEMBER_BOTTOM = 589     # whole units under the member 2 group
+MEMBER_GROUP_TAPS = 8
+MEMBER_SPACER_21 = 12000.0  # ohms between groups 2 and 1 (gain step at 52 C)
+MEMBER_SPACER_10 = 10000.0  # ohms between groups 1 and 0 (gain step at 17 C)
+MEMBER_TOP = 71         # whole units above the member 0 group up to VO
+
+# ------------------------------------------------------------------------------
+# Level string on SENSE, counted in units from VSS
+# ------------------------------------------------------------------------------
+# LEVEL 0 takes the highest tap, so a higher code gives a higher VREF.
+LEVEL_UNITS = 1193
+LEVEL_TOP_TAP = 1151    # LEVEL 0; LEVEL 127 sits on node 1024
+LEVEL_TH17 = 716        # threshold nodes, 0.600 and 0.549 of VREF
+LEVEL_TH52 = 655
+
+# ------------------------------------------------------------------------------
+# VTAP low-pass
+# ------------------------------------------------------------------------------
+FILTER_UNITS_W = 0.35
+FILTER_L = 251          # two of these make 500 kOhm
+FILTER_CAP_PF = 8.0
+FEEDFORWARD_PF = 1.0    # across the level string, keeps VFB low-impedance at 1 MHz
 
 
 class Netlist:
@@ -111,23 +133,21 @@ class Netlist:
             level = merged
 
 
-def main():
-    net = Netlist()
-    ptat = ["P%d" % k for k in range(4, -1, -1)]
-    level = ["L%d" % k for k in range(6, -1, -1)]
-    fb = ["F%d" % k for k in range(4, -1, -1)]
-    ports = ["VDD", "VSS", "SBT", "SBB", "SB", "SAR", "SA", "VO", "VLT",
-             "SENSE", "VFB", "VTH17", "VTH52"] + ptat + level + fb
+def pins(stem, width):
+    return ["%s%d" % (stem, k) for k in range(width - 1, -1, -1)]
 
+
+def ptat():
+    net = Netlist()
     body = net.lines
     body.append("* PTAT section, tap 0 at SBT and tap 31 at SBB")
     body.append("* One unit in parallel with three in series sets 47 ohm a tap.")
     net.unit("SBT", "SBB")
     net.string("SBT", "SBB", 3, "pq")
-    ptat_nodes = net.string("SBT", "SBB", PTAT_TAPS - 1, "pt")[::-1]
+    nodes = net.string("SBT", "SBB", PTAT_TAPS - 1, "pt")[::-1]
     body.append("")
     body.append("* PTAT tree")
-    net.tree("ptat", ptat_nodes, ptat[::-1], "SB")
+    net.tree("ptat", nodes, pins("P", 5)[::-1], "SB")
     body.append("")
     body.append("* Dummy path on the A input, always on, same depth as the tree")
     node = "SAR"
@@ -135,47 +155,75 @@ def main():
         nxt = "SA" if k == 4 else "da_%d" % (k + 1)
         net.switch("ptat", node, nxt, "VDD", "VSS")
         node = nxt
+    ports = ["VDD", "VSS", "SBT", "SBB", "SB", "SAR", "SA"] + pins("P", 5)
+    return "bgr_ptat", "PTAT tap section, tree and dummy path", ports, body
 
-    body.append("")
-    body.append("* Level string on VO")
-    level_nodes = net.string("VO", "VSS", LEVEL_UNITS, "lv")
-    body.append("")
-    body.append("* Level tree")
-    net.tree("level", level_nodes[LEVEL_BOTTOM:LEVEL_BOTTOM + 128], level[::-1], "VLT")
 
-    body.append("")
-    body.append("* Feedback divider on SENSE, bottom part with the thresholds")
-    net.string("fb_g0b", "VSS", FB_BOTTOM, "fb", {FB_TH17: "VTH17", FB_TH52: "VTH52"})
-    groups = []
-    base = "fb_g0b"
-    for g in range(3):
-        top = "fb_g%dt" % g
-        body.append("* Member %d group" % g)
+def strings():
+    net = Netlist()
+    body = net.lines
+
+    body.append("* Member string on VO")
+    net.string("mb_g2b", "VSS", MEMBER_BOTTOM, "mb")
+    groups = {}
+    base = "mb_g2b"
+    for member, spacer in ((2, MEMBER_SPACER_21), (1, MEMBER_SPACER_10), (0, None)):
+        top = "mb_g%dt" % member
+        body.append("* Member %d group" % member)
         net.unit(top, base)
-        groups.append(net.string(top, base, FB_GROUP_TAPS - 1, "fb_g%d" % g))
-        if g < 2:
-            nxt = "fb_g%db" % (g + 1)
+        groups[member] = net.string(top, base, MEMBER_GROUP_TAPS - 1, "mb_g%d" % member)
+        if spacer is not None:
+            nxt = "mb_g%db" % (member - 1)
             body.append("* Spacer")
-            net.spacer(nxt, top, FB_SPACER_01 if g == 0 else FB_SPACER_12, "fb_s%d" % g)
+            net.spacer(nxt, top, spacer, "mb_s%d" % member)
             base = nxt
     body.append("* Top part")
-    net.string("SENSE", "fb_g2t", FB_TOP, "fb_top")
+    net.string("VO", "mb_g0t", MEMBER_TOP, "mb_top")
     body.append("")
-    body.append("* Feedback tree, member 3 leaves repeat member 2")
+    body.append("* Member tree, member 3 leaves repeat member 2")
     leaves = groups[0] + groups[1] + groups[2] + groups[2]
-    net.tree("fb", leaves, fb[::-1], "VFB")
+    net.tree("member", leaves, pins("F", 5)[::-1], "VMT")
 
-    text = "\n".join(body)
+    body.append("")
+    body.append("* VTAP low-pass, 500 kOhm fixed ahead of the MIM")
+    body.append("xrf1 VMT vf_1 VSS sky130_fd_pr__res_high_po w=%g l=%g" % (FILTER_UNITS_W, FILTER_L))
+    body.append("xrf2 vf_1 VTAP VSS sky130_fd_pr__res_high_po w=%g l=%g" % (FILTER_UNITS_W, FILTER_L))
+    side = math.sqrt(FILTER_CAP_PF * 500)
+    body.append("xcf VTAP VSS sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f" % (side, side))
 
+    body.append("")
+    body.append("* Level string on SENSE with the threshold taps")
+    nodes = net.string("SENSE", "VSS", LEVEL_UNITS, "lv", {LEVEL_TH17: "VTH17", LEVEL_TH52: "VTH52"})
+    body.append("")
+    body.append("* Level tree")
+    leaves = [nodes[LEVEL_TOP_TAP - code] for code in range(128)]
+    net.tree("level", leaves, pins("L", 7)[::-1], "VFB")
+    body.append("")
+    body.append("* The tree's wells couple VDD into VFB, whose tap sits behind several")
+    body.append("* hundred kOhm, so a MIM from SENSE holds VFB at high frequency.")
+    side = math.sqrt(FEEDFORWARD_PF * 500)
+    body.append("xcff SENSE VFB sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f" % (side, side))
+
+    ports = ["VDD", "VSS", "VO", "SENSE", "VTAP", "VFB", "VTH17", "VTH52"] + pins("L", 7) + pins("F", 5)
+    return "bgr_strings", "member and level strings, trees and VTAP filter", ports, body
+
+
+def main(argv):
+    makers = {"ptat": ptat, "strings": strings}
+    if len(argv) != 2 or argv[1] not in makers:
+        sys.stderr.write("usage: gen_taps.py ptat|strings\n")
+        return 2
+    name, what, ports, body = makers[argv[1]]()
     out = sys.stdout
     out.write("* " + "-" * 78 + "\n")
-    out.write("* bgr_taps.spice   unit strings and tap switch trees\n")
+    out.write("* %s.spice   %s\n" % (name, what))
     out.write("* " + "-" * 78 + "\n")
     out.write("* Generated by ip/gen_taps.py; edit the script, not this file.\n\n")
-    out.write(".subckt bgr_taps " + " ".join(ports) + "\n")
-    out.write(text + "\n")
-    out.write(".ends bgr_taps\n")
+    out.write(".subckt %s %s\n" % (name, " ".join(ports)))
+    out.write("\n".join(body) + "\n")
+    out.write(".ends %s\n" % name)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main(sys.argv))
