@@ -198,3 +198,17 @@ def logic_level(volts, vdd):
     if volts > 0.8 * vdd:
         return 1
     raise MeasureError("logic: %.3f V is neither 0 nor 1 at %.2f V" % (volts, vdd))
+
+
+def flip_levels(times, out, level, vdd, what="comparator"):
+    """The input level at the single rising and the single falling flip of out.
+
+    out is a logic output sampled with level (the input difference that moves
+    it); returns (level at the rise, level at the fall)."""
+    times, out = _series(times, out, what)
+    times, level = _series(times, level, what)
+    found = []
+    for edge in ("rise", "fall"):
+        at = crossing(times, out, vdd / 2, edge, "%s output" % what)
+        found.append(interpolate(times, level, at, what))
+    return tuple(found)

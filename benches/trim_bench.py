@@ -6,6 +6,8 @@
 import os
 import sys
 
+import numpy
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(1, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -15,19 +17,14 @@ import trimflow                    # noqa: E402
 from bgrsim import figure          # noqa: E402
 from trim import routine           # noqa: E402
 
+TRIGGERS = {"hot17": 17.0, "hot52": 52.0}
 
-def trips(data, vdd):
-    """Comparator trips in every sweep, on the edge that the sweep direction gives."""
-    found = {}
-    for (member, direction), table in sorted(data.items()):
-        edge = "rise" if direction == "up" else "fall"
-        for name in ("hot17", "hot52"):
-            try:
-                found[(name, member, direction)] = measure.crossing(
-                    table["x"], table[name], vdd / 2, edge, "%s m%d %s" % (name, member, direction))
-            except measure.MeasureError:
-                found[(name, member, direction)] = None
-    return found
+# member active below and above each trigger
+BELOW = {"hot17": 0, "hot52": 1}
+
+
+def difference(table, name):
+    return [th - va for th, va in zip(table["vth%s" % name[3:]], table["va"])]
 
 
 def main():
@@ -44,39 +41,60 @@ def main():
         figure(name, value)
 
     # trimmed sweeps
-    data = trimflow.sweeps(env, slope, level, step)
-    up = {m: data[(m, "up")] for m in range(3)}
-    temps_up = up[1]["x"]
-    members = [(up[m]["x"], up[m]["vref"]) for m in range(3)]
+    tables = trimflow.sweeps(env, slope, level, step)
+    curves = [(tables[m]["x"], tables[m]["vref"]) for m in range(3)]
 
-    # trip temperatures; the ones the controller meets must exist
-    found = trips(data, env["vdd"])
-    for (name, member, direction), value in sorted(found.items()):
-        if value is not None:
-            figure("%s_m%d_%s_c" % (name, member, direction), value)
-    needed = {"rise17": found[("hot17", 0, "up")], "rise52": found[("hot52", 1, "up")],
-              "fall52": found[("hot52", 2, "down")], "fall17": found[("hot17", 1, "down")]}
-    for name, value in needed.items():
-        if value is None:
-            raise measure.MeasureError("no %s trip in the trimmed sweeps" % name)
-        figure("trip_%s_c" % name, value)
+    # trips with the comparator state carried, mapped to temperature through
+    # the threshold difference of the member active on each side
+    centres = {}
+    for name, temp in TRIGGERS.items():
+        below = tables[BELOW[name]]
+        centres[name] = (temp, BELOW[name],
+                         measure.interpolate(below["x"], difference(below, name), temp, name))
+    runs = trimflow.trip_runs(env, slope, level, step, centres)
+    trips = {}
+    for name in TRIGGERS:
+        rise, fall = measure.flip_levels(runs[name]["x"], runs[name]["out"], runs[name]["diff"],
+                                         env["vdd"], name)
+        below, above = tables[BELOW[name]], tables[BELOW[name] + 1]
+        trips[name] = (measure.crossing(below["x"], difference(below, name), rise, "rise",
+                                        "%s rise" % name),
+                       measure.crossing(above["x"], difference(above, name), fall, "rise",
+                                        "%s fall" % name))
+        figure("trip_%s_rise_c" % name, trips[name][0])
+        figure("trip_%s_fall_c" % name, trips[name][1])
+        figure("hysteresis_%s_c" % name, trips[name][0] - trips[name][1])
+        figure("hysteresis_%s_mv" % name, (rise - fall) * 1e3)
 
-    # drift of the curve the controller follows, both directions; the member
-    # curves carry no hysteresis, so the falling case reuses them
-    drift = max(measure.box_ppm(temps_up, measure.composite_sweeps(temps_up, members, low, high))
-                for low, high in ((needed["rise17"], needed["rise52"]),
-                                  (needed["fall17"], needed["fall52"])))
+    # drift of the curve the controller follows, heating and cooling
+    grid = numpy.arange(-20.0, 85.5, 1.0)
+    drift = max(measure.box_ppm(grid, measure.composite_sweeps(grid, curves, low, high))
+                for low, high in ((trips["hot17"][0], trips["hot52"][0]),
+                                  (trips["hot17"][1], trips["hot52"][1])))
     figure("drift_ppm", drift)
 
     # steps at the nominal triggers and at every measured trip
-    for lower, at in ((0, 17.0), (1, 52.0), (0, needed["rise17"]), (0, needed["fall17"]),
-                      (1, needed["rise52"]), (1, needed["fall52"])):
-        figure("step_mv", measure.step_mv(up[lower]["x"], up[lower]["vref"], up[lower + 1]["vref"],
-                                          at, up[lower + 1]["x"]))
+    for name, lower in BELOW.items():
+        for at in (TRIGGERS[name],) + trips[name]:
+            figure("step_mv", measure.step_mv(curves[lower][0], curves[lower][1], curves[lower + 1][1],
+                                              at, curves[lower + 1][0]))
 
-    figure("vref27_v", measure.interpolate(temps_up, up[1]["vref"], 27.0))
+    figure("vref27_v", measure.interpolate(*curves[1], 27.0))
     for member in range(3):
-        figure("inflection_m%d_c" % member, measure.inflection(up[member]["x"], up[member]["vref"]))
+        figure("inflection_m%d_c" % member, measure.inflection(*curves[member]))
+
+    # the routine's prediction against the trimmed sweeps
+    simulated = measure.composite_sweeps(grid, curves, *TRIGGERS.values())
+    predicted = routine.predicted_curves(readings, result, grid)
+    chosen = [measure.active_member(t, *TRIGGERS.values()) for t in grid]
+    figure("predict_curve_mv", max(abs(predicted[m][k] - simulated[k])
+                                   for k, m in enumerate(chosen)) * 1e3)
+    for name, lower in BELOW.items():
+        at = TRIGGERS[name]
+        pair = routine.predicted_curves(readings, result, [at])
+        simulated_step = (measure.interpolate(*curves[lower + 1], at)
+                          - measure.interpolate(*curves[lower], at))
+        figure("predict_step_mv", abs((pair[lower + 1][0] - pair[lower][0]) - simulated_step) * 1e3)
     return 0
 
 

@@ -1,26 +1,30 @@
 # ------------------------------------------------------------------------------
-# trimflow.py   insertion readings and trimmed sweeps of bgr_analog
+# trimflow.py   insertion readings, trimmed sweeps and trips of bgr_analog
 # ------------------------------------------------------------------------------
 
 import os
+import re
 
 import bgrsim
 
 INSERTIONS = (27.0, 70.0)
 
 
-def analog_deck(env, title, codes=None):
-    """bgr_analog with its selects set by sources through kit buffers."""
-    lines = bgrsim.preamble(env, title, ["bgr_analog.spice"])
+def analog_deck(env, title, codes=None, parent="bgr_analog", includes=None):
+    """bgr_analog with its selects set by sources through kit buffers.
+
+    The macro is the first instance of the deck, so its devices take the same
+    mismatch draws here as in the whole-macro deck."""
+    lines = bgrsim.preamble(env, title, includes or ["bgr_analog.spice"])
     lines += [".option klu",
+              "xdut VDD 0 EN SENSE VREF CORE_OK HOT17 HOT52 "
+              + " ".join(bgrsim.PTAT_PINS + bgrsim.LEVEL_PINS + bgrsim.FB_PINS) + " " + parent,
               "v_vdd VDD_S 0 {vdd}",
               "r_vdd VDD_S VDD 1",
               "v_en EN_S 0 {vdd}",
               "r_en EN_S EN 1k"]
     for pin, volts in pin_levels(env, codes or bgrsim.select_codes(1, 8, 64, (4, 4, 4))):
         lines += bgrsim.source_pin(pin.lower(), pin, volts)
-    lines += ["xdut VDD 0 EN SENSE VREF CORE_OK HOT17 HOT52 "
-              + " ".join(bgrsim.PTAT_PINS + bgrsim.LEVEL_PINS + bgrsim.FB_PINS) + " bgr_analog"]
     lines += bgrsim.load_network()
     lines += ["c_cok CORE_OK 0 2f", "c_h17 HOT17 0 2f", "c_h52 HOT52 0 2f"]
     return lines
@@ -40,7 +44,7 @@ def set_codes(env, codes):
 
 
 def readings(env, stem="insertion"):
-    """VREF at both insertions with each member forced and nominal codes."""
+    """VREF at the load at both insertions, each member forced, nominal codes."""
     lines = analog_deck(env, "trim insertion readings")
     lines += [".control", "set num_threads=1"]
     files = []
@@ -51,7 +55,7 @@ def readings(env, stem="insertion"):
         files.append(path)
         lines += set_codes(env, codes)
         lines += ["dc temp %g %g %g" % (INSERTIONS[0], INSERTIONS[1], INSERTIONS[1] - INSERTIONS[0]),
-                  "wrdata %s v(VREF)" % path]
+                  "wrdata %s v(load)" % path]
     lines += [".endc"]
     bgrsim.run(env, stem, lines)
     result = {}
@@ -64,33 +68,93 @@ def readings(env, stem="insertion"):
     return result
 
 
-# Sweeps of each forced member, 2 C a point.  Member 0 is needed below the
-# 17 C trigger and member 2 above the 52 C one, each with margin; member 1 is
-# swept over the whole range and down through the 17 C trigger, member 2 down
-# through the 52 C one.  Under the kit's compatibility mode every point of a
-# temperature sweep restarts with gmin stepping (about 3 s), so the point
-# count sets the run time.
-SWEEPS = {0: [("up", -21, 35)],
-          1: [("up", -21, 85), ("down", 35, 5)],
-          2: [("up", 35, 85), ("down", 65, 35)]}
-STEP_C = 2
+# ------------------------------------------------------------------------------
+# Trimmed sweeps
+# ------------------------------------------------------------------------------
+# Member 0 is needed below the 17 C trigger and member 2 above the 52 C one,
+# each with margin for the trips, and member 1 over the whole range. Every
+# point of a temperature sweep restarts with gmin stepping (about 3 s), so the
+# point count sets the run time. The curves bend by about 0.65 uV/C^2, so a
+# 5 C grid read by linear interpolation is off by 4 uV at most.
+SWEEPS = {0: (-20, 30), 1: (-20, 85), 2: (40, 85)}
+STEP_C = 5
+SWEEP_NAMES = ["vref", "va", "vth17", "vth52"]
 
 
 def sweeps(env, slope, level, step, stem="trimmed"):
     """Each member forced with the trimmed codes in its own run."""
     tables = {}
-    for member, parts in sorted(SWEEPS.items()):
+    for member, (first, last) in sorted(SWEEPS.items()):
         codes = bgrsim.select_codes(member, slope, level, step)
-        lines = analog_deck(env, "trimmed temperature sweeps, member %d" % member, codes)
-        lines += [".control", "set num_threads=1"]
-        paths = {}
-        for direction, first, last in parts:
-            path = os.path.join(env["SIGNOFF_DIR"], "%s_m%d_%s.txt" % (stem, member, direction))
-            paths[direction] = path
-            lines += ["dc temp %g %g %g" % (first, last, STEP_C if last > first else -STEP_C),
-                      "wrdata %s v(VREF) v(HOT17) v(HOT52) v(xdut.VO)" % path]
-        lines += [".endc"]
+        lines = analog_deck(env, "trimmed temperature sweep, member %d" % member, codes)
+        path = os.path.join(env["SIGNOFF_DIR"], "%s_m%d.txt" % (stem, member))
+        lines += [".control", "set num_threads=1",
+                  "dc temp %g %g %g" % (first, last, STEP_C),
+                  "wrdata %s v(load) v(xdut.VA) v(xdut.VTH17) v(xdut.VTH52)" % path,
+                  ".endc"]
         bgrsim.run(env, "%s_m%d" % (stem, member), lines)
-        for direction, path in paths.items():
-            tables[(member, direction)] = bgrsim.read_table(path, ["vref", "hot17", "hot52", "vo"])
+        tables[member] = bgrsim.read_table(path, SWEEP_NAMES)
+    return tables
+
+
+# ------------------------------------------------------------------------------
+# Comparator trips with their state carried
+# ------------------------------------------------------------------------------
+# A temperature sweep restarts every point, so it shows no hysteresis. Each
+# comparator is instead run in one transient at a fixed temperature near its
+# trigger, with a slow triangle added to the VA it sees, and the threshold
+# difference VTH - VA at each flip is read. A copy of bgr_analog carries the
+# triangle source after its last device, so the mismatch draws are unchanged.
+TRIP_SPAN = 0.012       # triangle half-span around the difference at T0, V
+TRIP_RAMP = 400e-6      # each direction, s
+TRIP_HOLD = 10e-6
+
+
+def trip_parent(env, name):
+    """bgr_analog with the VA input of both comparators behind a triangle source."""
+    text = open(os.path.join(bgrsim.ROOT, "ip", "bgr_analog.spice")).read()
+    text = re.sub(r"^\.subckt\s+bgr_analog\b", ".subckt %s" % name, text, flags=re.M | re.I)
+    text = re.sub(r"^\.ends\s+bgr_analog\b", ".ends %s" % name, text, flags=re.M | re.I)
+    count = 0
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[-1] == "bgr_cmp":
+            fields = [("VA_C" if f == "VA" else f) for f in fields]
+            count += 1
+            line = " ".join(fields)
+        lines.append(line)
+    if count != 2:
+        raise bgrsim.SimError("trip copy: %d comparators found in bgr_analog" % count)
+    text = "\n".join(lines) + "\n"
+    return text
+
+
+def trip_runs(env, slope, level, step, centres, stem="trip"):
+    """Transients at each trigger; returns {name: table of time, out, vth - va_c}."""
+    tables = {}
+    for name, (temp, member, centre) in sorted(centres.items()):
+        parent = "bgr_analog_%s" % name
+        text = trip_parent(env, parent)
+        high, low = centre + TRIP_SPAN, centre - TRIP_SPAN
+        ramp = ("pwl(0 {h} {a} {h} {b} {l} {c} {h})"
+                .format(h=high, l=low, a=TRIP_HOLD, b=TRIP_HOLD + TRIP_RAMP, c=TRIP_HOLD + 2 * TRIP_RAMP))
+        text = text.replace(".ends %s" % parent, "v_trip VA_C VA %s\n.ends %s" % (ramp, parent))
+        path_parent = os.path.join(env["SIGNOFF_DIR"], "%s_%s.spice" % (stem, name))
+        with open(path_parent, "w") as handle:
+            handle.write("* bgr_analog with a trip triangle, written by the trim bench\n" + text)
+        codes = bgrsim.select_codes(member, slope, level, step)
+        lines = analog_deck(env, "comparator trips near %g C" % temp, codes, parent, ["bgr_analog.spice"])
+        lines.insert(3, ".include %s" % path_parent)
+        lines.insert(4, ".temp %g" % temp)
+        path = os.path.join(env["SIGNOFF_DIR"], "%s_%s.txt" % (stem, name))
+        out = "HOT17" if name == "hot17" else "HOT52"
+        vth = "VTH17" if name == "hot17" else "VTH52"
+        lines += [".control", "set num_threads=1",
+                  "tran 1u %g 0 1u" % (TRIP_HOLD + 2 * TRIP_RAMP),
+                  "let diff = v(xdut.%s) - v(xdut.VA_C)" % vth,
+                  "wrdata %s v(%s) diff" % (path, out),
+                  ".endc"]
+        bgrsim.run(env, "%s_%s" % (stem, name), lines)
+        tables[name] = bgrsim.read_table(path, ["out", "diff"])
     return tables

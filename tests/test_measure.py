@@ -437,3 +437,60 @@ def test_step_on_separate_grids_in_both_orders():
     upper = ([10.0, 30.0], [1.2050, 1.2070])
     assert measure.step_mv(lower[0], lower[1], upper[1], 15.0, upper[0]) == pytest.approx(4.0, abs=1e-9)
     assert measure.step_mv(upper[0], upper[1], lower[1], 15.0, lower[0]) == pytest.approx(4.0, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Comparator flips on a triangle
+# ------------------------------------------------------------------------------
+
+def triangle_run(rise=0.002, fall=-0.0015, vdd=1.8):
+    """A triangle from -10 mV to +10 mV and back, with an ideal hysteretic output."""
+    times = np.linspace(0.0, 2.0, 2001)
+    level = np.where(times <= 1.0, -0.01 + 0.02 * times, 0.01 - 0.02 * (times - 1.0))
+    state, out = 0, []
+    for value in level:
+        if state == 0 and value >= rise:
+            state = 1
+        elif state == 1 and value <= fall:
+            state = 0
+        out.append(state * vdd)
+    return times, out, level
+
+
+def test_flip_levels_known_answer():
+    times, out, level = triangle_run()
+    rise, fall = measure.flip_levels(times, out, level, 1.8)
+    assert rise == pytest.approx(0.002, abs=3e-5)
+    assert fall == pytest.approx(-0.0015, abs=3e-5)
+
+
+def test_flip_levels_keep_their_order():
+    times, out, level = triangle_run(rise=0.004, fall=0.001)
+    rise, fall = measure.flip_levels(times, out, level, 1.8)
+    assert rise == pytest.approx(0.004, abs=3e-5) and fall == pytest.approx(0.001, abs=3e-5)
+    times, out, level = triangle_run(rise=-0.001, fall=-0.004)
+    rise, fall = measure.flip_levels(times, out, level, 1.8)
+    assert rise == pytest.approx(-0.001, abs=3e-5) and fall == pytest.approx(-0.004, abs=3e-5)
+
+
+def test_flip_levels_half_supply_threshold():
+    times, out, level = triangle_run(vdd=1.62)
+    assert measure.flip_levels(times, out, level, 1.62)[0] == pytest.approx(0.002, abs=3e-5)
+    with pytest.raises(MeasureError):
+        measure.flip_levels(times, out, level, 4.0)
+
+
+def test_flip_levels_without_a_fall_fails():
+    times, out, level = triangle_run(fall=-0.02)
+    with pytest.raises(MeasureError, match="fall"):
+        measure.flip_levels(times, out, level, 1.8)
+
+
+def test_flip_levels_garbled_input_fails():
+    times, out, level = triangle_run()
+    with pytest.raises(MeasureError):
+        measure.flip_levels(times, out[:-3], level, 1.8)
+    with pytest.raises(MeasureError):
+        measure.flip_levels(times, ["x"] * len(out), level, 1.8)
+    with pytest.raises(MeasureError):
+        measure.flip_levels(None, out, level, 1.8)

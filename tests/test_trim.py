@@ -24,8 +24,8 @@ CASES = ROOT / "tests" / "cases"
 
 # Constants written out again, so the reference below does not share them
 # with the routine.
-LEVEL_STEP = 9.2e-4
-STEP_STEP  = 2.1e-4
+LEVEL_TAPS = 1087.0
+EIGHTHS    = (4818.0, 4771.0, 4716.0)
 C2         = -0.63e-6
 C3         = 1.0e-9
 SPACING    = 45e-6      # chord slope between adjacent members, V/C
@@ -35,6 +35,22 @@ GRID       = np.arange(-20.0, 86.0)
 # ------------------------------------------------------------------------------
 # Reference model
 # ------------------------------------------------------------------------------
+
+def level_gain(level):
+    return LEVEL_TAPS / (LEVEL_TAPS - level + 64)
+
+
+def level_for(gain):
+    return 64 + LEVEL_TAPS * (1 - 1 / gain)
+
+
+def step_gain(member, step):
+    return 1 + (step - 4) / EIGHTHS[member]
+
+
+def step_for(member, gain):
+    return 4 + EIGHTHS[member] * (gain - 1)
+
 
 def q(t):
     return C2 * (t - 35.0)**2 + C3 * (t - 35.0)**3
@@ -60,7 +76,7 @@ class Chip:
 
     def trimmed(self, member, t, codes):
         steps = (codes["STEP0"], codes["STEP1"], codes["STEP2"])
-        return ((1 + LEVEL_STEP * (codes["LEVEL"] - 64)) * (1 + STEP_STEP * (steps[member] - 4))
+        return (level_gain(codes["LEVEL"]) * step_gain(member, steps[member])
                 * self.coded(member, t, codes["SLOPE"]))
 
     def composite(self, codes, grid=GRID):
@@ -106,11 +122,11 @@ def build(slope=11, level=57, step0=2, step2=6, offset=0.0, level_fraction=0.3,
     slopes = np.array([middle - spacing[0], middle, middle + spacing[1]])
     shift = lambda t: (slope - 8) * ptat * (t + 273.15)
 
-    start1 = 1.2 / (1 + LEVEL_STEP * (level + level_fraction - 64)) - shift(27.0)
+    start1 = 1.2 / level_gain(level + level_fraction) - shift(27.0)
     at17 = start1 + slopes[1] * -10.0 + h(17.0) + shift(17.0)
     at52 = start1 + slopes[1] * 25.0 + h(52.0) + shift(52.0)
-    start0 = at17 / (1 + STEP_STEP * (step0 + step0_fraction - 4)) - slopes[0] * -10.0 - h(17.0) - shift(17.0)
-    start2 = at52 / (1 + STEP_STEP * (step2 + step2_fraction - 4)) - slopes[2] * 25.0 - h(52.0) - shift(52.0)
+    start0 = at17 / step_gain(0, step0 + step0_fraction) - slopes[0] * -10.0 - h(17.0) - shift(17.0)
+    start2 = at52 / step_gain(2, step2 + step2_fraction) - slopes[2] * 25.0 - h(52.0) - shift(52.0)
     return Chip([start0, start1, start2], slopes)
 
 
@@ -118,9 +134,9 @@ def reference(chip, slope_codes=range(16)):
     """Codes and figures by direct search, independent of the routine."""
     results = []
     for code in slope_codes:
-        level = 64 + (1.2 / chip.coded(1, 27.0, code) - 1) / LEVEL_STEP
-        step0 = 4 + (chip.coded(1, 17.0, code) / chip.coded(0, 17.0, code) - 1) / STEP_STEP
-        step2 = 4 + (chip.coded(1, 52.0, code) / chip.coded(2, 52.0, code) - 1) / STEP_STEP
+        level = level_for(1.2 / chip.coded(1, 27.0, code))
+        step0 = step_for(0, chip.coded(1, 17.0, code) / chip.coded(0, 17.0, code))
+        step2 = step_for(2, chip.coded(1, 52.0, code) / chip.coded(2, 52.0, code))
         codes = {"SLOPE": code, "LEVEL": round(level), "STEP0": round(step0), "STEP1": 4, "STEP2": round(step2)}
         curve = chip.composite(codes)
         results.append((curve.max() - curve.min(), codes))
@@ -153,9 +169,9 @@ def test_reference_is_sound():
     chip = build()
     codes, figures = reference(chip)
     assert codes == {"SLOPE": 11, "LEVEL": 57, "STEP0": 2, "STEP1": 4, "STEP2": 6}
-    assert figures["vref27_v"] == pytest.approx(1.2 * (1 - 7 * LEVEL_STEP) / (1 - 6.7 * LEVEL_STEP), abs=1e-12)
-    assert figures["step_low_mv"] == pytest.approx(0.3 * STEP_STEP * 1.2e3, rel=0.01)
-    assert figures["step_high_mv"] == pytest.approx(0.3 * STEP_STEP * 1.2e3, rel=0.01)
+    assert figures["vref27_v"] == pytest.approx(1.2 * level_gain(57) / level_gain(57.3), abs=1e-12)
+    assert figures["step_low_mv"] == pytest.approx(0.3 / EIGHTHS[0] * 1.2e3, rel=0.01)
+    assert figures["step_high_mv"] == pytest.approx(0.3 / EIGHTHS[2] * 1.2e3, rel=0.01)
     assert 1.0 < figures["drift_ppm"] < 4.0
 
 
@@ -180,7 +196,7 @@ def test_nominal_codes():
 
 # Every design constant that enters the prediction, scaled by 2 and by -1.
 # A changed constant must either change the answer or make the routine refuse.
-SCALED = ["level_step", "step_step", "c2", "c3", "trigger_low", "trigger_high",
+SCALED = ["level_taps", "step_eighths", "c2", "c3", "trigger_low", "trigger_high",
           "insertion_low", "insertion_high", "range_low", "range_high", "target",
           "curvature_centre", "codes_per_member", "slope_nominal", "level_nominal", "step_nominal"]
 
@@ -190,9 +206,11 @@ SCALED = ["level_step", "step_step", "c2", "c3", "trigger_low", "trigger_high",
 def test_scaled_constant_is_caught(name, factor):
     chip = build()
     codes, figures = reference(chip)
-    value = getattr(DESIGN, name) * factor
-    if isinstance(getattr(DESIGN, name), int):
-        value = int(value)
+    value = getattr(DESIGN, name)
+    if isinstance(value, tuple):
+        value = tuple(item * factor for item in value)
+    else:
+        value = type(value)(value * factor)
     design = dataclasses.replace(DESIGN, **{name: value})
     readings = dict(zip(trim.reading_names(design), chip.readings().values()))
     try:
@@ -235,7 +253,7 @@ def test_box_either_tilt(offset):
     # member 2 for one sign and on member 0 for the other. The box must be the
     # full spread in both cases.
     chip = build(slope=8, offset=offset)
-    codes = {"SLOPE": 8, "LEVEL": round(64 + (1.2 / chip.coded(1, 27.0, 8) - 1) / LEVEL_STEP),
+    codes = {"SLOPE": 8, "LEVEL": round(level_for(1.2 / chip.coded(1, 27.0, 8))),
              "STEP0": 2, "STEP1": 4, "STEP2": 6}
     curve = chip.composite(codes)
     hottest, coldest = GRID[np.argmax(curve)], GRID[np.argmin(curve)]

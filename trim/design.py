@@ -7,9 +7,12 @@ from dataclasses import dataclass
 
 @dataclass(frozen=True)
 class Design:
-    # code steps, relative change of VREF per code
-    level_step: float = 9.2e-4
-    step_step: float = 2.1e-4
+    # Code ratios of the strings. LEVEL picks tap level_taps - (LEVEL - 64)
+    # of the SENSE string, counted in units from VSS, and VREF scales with its
+    # inverse. STEP moves the member tap by an eighth of a unit on a member
+    # tap that sits step_eighths[member] eighths above VSS at STEP 4.
+    level_taps: float = 1087.0
+    step_eighths: tuple = (4818.0, 4771.0, 4716.0)
 
     # nominal codes and code ranges
     slope_nominal: int = 8

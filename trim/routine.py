@@ -150,10 +150,17 @@ class Candidate:
     composite: np.ndarray
 
 
+def level_gain(level, design=DESIGN):
+    return design.level_taps / (design.level_taps - (level - design.level_nominal))
+
+
+def step_gain(member, step, design=DESIGN):
+    return 1 + (step - design.step_nominal) / design.step_eighths[member]
+
+
 def predict(members, slope, level, steps, temperature):
     design = members.design
-    gain = 1 + design.level_step * (level - design.level_nominal)
-    return np.array([gain * (1 + design.step_step * (steps[member] - design.step_nominal))
+    return np.array([level_gain(level, design) * step_gain(member, steps[member], design)
                      * members.curve(member, temperature, slope) for member in range(MEMBERS)])
 
 
@@ -162,12 +169,12 @@ def candidate(members, slope):
     low, high = design.trigger_low, design.trigger_high
     step1 = design.step_nominal
 
-    level_needed = design.level_nominal + (
-        design.target / members.curve(1, design.insertion_low, slope) - 1) / design.level_step
-    step0_needed = step1 + (
-        members.curve(1, low, slope) / members.curve(0, low, slope) - 1) / design.step_step
-    step2_needed = step1 + (
-        members.curve(1, high, slope) / members.curve(2, high, slope) - 1) / design.step_step
+    level_needed = design.level_nominal + design.level_taps * (
+        1 - members.curve(1, design.insertion_low, slope) / design.target)
+    step0_needed = design.step_nominal + design.step_eighths[0] * (
+        members.curve(1, low, slope) / members.curve(0, low, slope) - 1)
+    step2_needed = design.step_nominal + design.step_eighths[2] * (
+        members.curve(1, high, slope) / members.curve(2, high, slope) - 1)
 
     level = nearest(level_needed)
     steps = (nearest(step0_needed), step1, nearest(step2_needed))
@@ -183,8 +190,9 @@ def candidate(members, slope):
 
 def check_design(design):
     problems = []
-    if not (design.level_step > 0 and design.step_step > 0):
-        problems.append("code steps must be positive")
+    if not (design.level_taps > design.level_max and len(design.step_eighths) == MEMBERS
+            and min(design.step_eighths) > design.step_max):
+        problems.append("string ratios out of range")
     if not design.range_low < design.range_high:
         problems.append("the temperature range is empty")
     if not design.range_low < design.trigger_low < design.trigger_high < design.range_high:
@@ -244,3 +252,10 @@ def trim(readings, design=DESIGN):
         vref27_untrimmed_v=float(members.at_low[1]),
         boxes_v=tuple(candidates[code].box for code in range(design.slope_max + 1)),
     )
+
+
+def predicted_curves(readings, result, temperatures, design=DESIGN):
+    """The three trimmed member curves that the routine expects at its codes."""
+    members = Members(parse_readings(readings, design), design)
+    steps = (result.step0, result.step1, result.step2)
+    return predict(members, result.slope, result.level, steps, temperatures)
