@@ -25,20 +25,26 @@ module bgr_ctrl (
     endfunction
 
     // ---------------------------------------------------------------------------
-    // Reset and release
+    // Reset and acquisition
     // ---------------------------------------------------------------------------
 
-    logic       arst_n;
-    logic [2:0] release_sync;
-    logic       run;
+    logic arst_n;
+    logic started;
+    logic run;
 
     assign arst_n = en & core_ok;
 
+    // The member register drives the trees from the first edge after release
+    // (started) and loads the comparators on the first two edges. Debounce
+    // takes over at the third edge (run).
     always_ff @(posedge clk or negedge arst_n)
-        if (!arst_n) release_sync <= 3'b000;
-        else         release_sync <= {release_sync[1:0], 1'b1};
-
-    assign run = release_sync[2];
+        if (!arst_n) begin
+            started <= 1'b0;
+            run     <= 1'b0;
+        end else begin
+            started <= 1'b1;
+            run     <= started;
+        end
 
     // ---------------------------------------------------------------------------
     // Input synchronisers
@@ -46,11 +52,15 @@ module bgr_ctrl (
 
     logic [1:0] hot_meta, hot_sync;
     logic [1:0] force_meta, force_sync, force_last, force_code;
+    logic       meta_valid, sync_valid;
+    logic [1:0] blank;
 
     always_ff @(posedge clk or negedge arst_n)
         if (!arst_n) begin
             hot_meta   <= 2'b00;
             hot_sync   <= 2'b00;
+            meta_valid <= 1'b1;
+            sync_valid <= 1'b1;
             force_meta <= 2'b00;
             force_sync <= 2'b00;
             force_last <= 2'b00;
@@ -58,6 +68,8 @@ module bgr_ctrl (
         end else begin
             hot_meta   <= {hot52, hot17};
             hot_sync   <= hot_meta;
+            meta_valid <= blank == 2'd0;
+            sync_valid <= meta_valid;
             force_meta <= force_sel;
             force_sync <= force_meta;
             force_last <= force_sync;
@@ -68,47 +80,61 @@ module bgr_ctrl (
         end
 
     // ---------------------------------------------------------------------------
-    // Member register and debounce
+    // Member register, debounce and blanking
     // ---------------------------------------------------------------------------
 
-    logic [1:0] member_q, candidate, want;
-    logic [1:0] count;
+    logic [1:0] member_q, member_next;
+    logic [1:0] candidate, candidate_next;
+    logic [1:0] count, count_next;
+    logic [1:0] want, direct;
 
-    assign want = decode(hot_sync);
+    assign want   = decode(hot_sync);
+    assign direct = decode({hot52, hot17});
 
+    always_comb begin
+        member_next    = member_q;
+        candidate_next = candidate;
+        count_next     = 2'd0;
+        if (!run)
+            member_next = direct;
+        else if (force_code != 2'b00)
+            member_next = force_code - 2'd1;
+        else if (!sync_valid || want == member_q)
+            count_next = 2'd0;
+        else if (count == 2'd0 || want != candidate) begin
+            candidate_next = want;
+            count_next     = 2'd1;
+        end else if (count == 2'd3)
+            member_next = want;
+        else
+            count_next = count + 2'd1;
+    end
+
+    // The samples taken on the two edges after a member change are marked
+    // invalid, because the handover transient moves the comparator thresholds.
+    // The load at the first edge changes nothing at the trees and opens no
+    // blanking window.
     always_ff @(posedge clk or negedge arst_n)
         if (!arst_n) begin
             member_q  <= 2'd0;
             candidate <= 2'd0;
             count     <= 2'd0;
-        end else if (!run) begin
-            // Load from the first stage, which sampled the comparators at the
-            // second edge, at least a full clock period after core_ok rose.
-            // The first-edge sample in the second stage can predate the
-            // settling of VREF and with it the comparator thresholds.
-            member_q <= decode(hot_meta);
-            count    <= 2'd0;
-        end else if (force_code != 2'b00) begin
-            member_q <= force_code - 2'd1;
-            count    <= 2'd0;
-        end else if (want == member_q) begin
-            count <= 2'd0;
-        end else if (count == 2'd0 || want != candidate) begin
-            candidate <= want;
-            count     <= 2'd1;
-        end else if (count == 2'd3) begin
-            member_q <= want;
-            count    <= 2'd0;
+            blank     <= 2'd0;
         end else begin
-            count <= count + 2'd1;
+            member_q  <= member_next;
+            candidate <= candidate_next;
+            count     <= count_next;
+            if (started && member_next != member_q)
+                blank <= 2'd2;
+            else if (blank != 2'd0)
+                blank <= blank - 2'd1;
         end
 
     // ---------------------------------------------------------------------------
     // Selects
     // ---------------------------------------------------------------------------
 
-    // Acquisition bypasses the register until the third edge after release.
-    assign member = run ? member_q : decode({hot52, hot17});
+    assign member = started ? member_q : direct;
 
     always_comb begin
         ptat_sel = {member, 3'b000} + {1'b0, slope};

@@ -201,45 +201,71 @@ module bgr_ctrl_tb;
         set_hot(0, 1);
         check(member == 2'd1, "acquisition: follows comparators without a clock");
 
-        // The first three edges sample members 2, 1 and 0, so the member
-        // loaded at release shows which sample was taken.
+        // The first two edges sample members 2 and 1, and the register drives
+        // the trees from the first edge on.
         set_hot(1, 1);
         edges(1);
-        check(member == 2'd2, "acquisition: still follows at the first edge");
+        check(member == 2'd2, "acquisition: first edge loads member 2");
         set_hot(0, 0);
-        check(member == 2'd0, "acquisition: still follows after the first edge");
+        check(member == 2'd2, "acquisition: register drives the trees after the first edge");
         set_hot(0, 1);
         edges(1);
-        check(member == 2'd1, "acquisition: still follows at the second edge");
-        set_hot(0, 0);
-        check(member == 2'd0, "acquisition: still follows after the second edge");
-        edges(1);
-        check(member == 2'd1, "acquisition: ends at the third edge with the second-edge sample");
-
-        // debounce in both directions and on either comparator
-        allowed = 3'b110;
+        check(member == 2'd1, "acquisition: second edge loads member 1");
         set_hot(1, 1);
-        check(member == 2'd1, "run: raw comparators no longer drive the member");
-        expect_change(6, 2'd1, 2'd2, "debounce: member 1 to 2 after four samples");
+        check(member == 2'd1, "acquisition: register holds after the second edge");
+        edges(1);
+        check(member == 2'd1, "acquisition: ends at the second edge");
+
+        // The change at the second edge blanks the samples of edges 3 and 4,
+        // so the member moves at edge 10 and not at edge 8.
+        allowed = 3'b110;
+        edges(6);
+        check(member == 2'd1, "blanking: two samples after the acquisition change ignored");
+        edges(1);
+        check(member == 2'd2, "blanking: debounce resumes after two samples");
+
+        // debounce in both directions and on either comparator, each starting
+        // inside the blanking window of the change before
         allowed = 3'b101;
         set_hot(0, 0);
-        expect_change(6, 2'd2, 2'd0, "debounce: member 2 to 0 with both bits falling");
+        expect_change(8, 2'd2, 2'd0, "debounce: member 2 to 0 with both bits falling");
         allowed = 3'b011;
         set_hot(1, 0);
-        expect_change(6, 2'd0, 2'd1, "debounce: member 0 to 1 on hot52 alone");
+        expect_change(8, 2'd0, 2'd1, "debounce: member 0 to 1 on hot52 alone");
         allowed = 3'b110;
         set_hot(1, 1);
-        expect_change(6, 2'd1, 2'd2, "debounce: member 1 to 2 on hot17");
+        expect_change(8, 2'd1, 2'd2, "debounce: member 1 to 2 on hot17");
         set_hot(0, 1);
-        expect_change(6, 2'd2, 2'd1, "debounce: member 2 to 1 on hot52");
+        expect_change(8, 2'd2, 2'd1, "debounce: member 2 to 1 on hot52");
+        edges(2);
+        set_hot(1, 1);
+        expect_change(6, 2'd1, 2'd2, "debounce: four samples once blanking has passed");
+
+        // a reversal inside the blanking window is ignored, a longer one is taken
+        allowed = 3'b100;
+        set_hot(0, 1);
+        edges(4);
+        set_hot(1, 1);
+        edges(8);
+        check(member == 2'd2, "blanking: a four-sample reversal after a change is ignored");
+        allowed = 3'b110;
+        set_hot(0, 1);
+        expect_change(6, 2'd2, 2'd1, "blanking: member 2 to 1 before the reversal test");
+        set_hot(1, 1);
+        expect_change(8, 2'd1, 2'd2, "blanking: a held reversal is taken after blanking");
 
         // three samples are not enough
-        allowed = 3'b010;
-        set_hot(0, 0);
-        edges(3);
+        allowed = 3'b110;
+        edges(2);
         set_hot(0, 1);
+        edges(3);
+        set_hot(1, 1);
         edges(8);
-        check(member == 2'd1, "debounce: a three-sample pulse is ignored");
+        check(member == 2'd2, "debounce: a three-sample pulse downward is ignored");
+        set_hot(0, 1);
+        expect_change(6, 2'd2, 2'd1, "debounce: member 2 to 1 before the upward pulse");
+        allowed = 3'b010;
+        edges(2);
         set_hot(1, 1);
         edges(3);
         set_hot(0, 1);
