@@ -8,8 +8,11 @@ export TMPDIR ?= /tmp
 
 CTRL_V     = build/rtl/bgr_ctrl.v
 CTRL_SPICE = build/rtl/bgr_ctrl.spice
+CTRL_VVP   = build/rtl/bgr_ctrl_cosim.vvp
+CTRL_MODEL = build/rtl/bgr_ctrl_cosim.spice
+KIT_V      = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all rtl taps check-taps unit ctrl-test signoff test clean
+.PHONY: all rtl cosim taps check-taps unit ctrl-test signoff test clean
 
 # ------------------------------------------------------------------------------
 # Main run: the whole macro at the typical corner
@@ -18,15 +21,28 @@ all: rtl
 	$(SIGNOFF) sim signoff/bgr.toml whole --corner tt
 
 # ------------------------------------------------------------------------------
-# Controller netlist of kit cells
+# Controller netlist of kit cells, and its Icarus build for d_cosim
 # ------------------------------------------------------------------------------
-rtl: $(CTRL_SPICE)
+rtl: $(CTRL_SPICE) cosim
+
+cosim: $(CTRL_VVP) $(CTRL_MODEL)
 
 $(CTRL_V): rtl/bgr_ctrl.sv scripts/synth_ctrl.tcl
 	yosys -q -c scripts/synth_ctrl.tcl
 
 $(CTRL_SPICE): $(CTRL_V) scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $(CTRL_V) -o $(CTRL_SPICE)
+
+$(CTRL_VVP): $(CTRL_V) scripts/bgr_ctrl_cosim.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s bgr_ctrl_cosim -o $@ \
+	  $(KIT_V)/primitives.v $(KIT_V)/sky130_fd_sc_hd.v $(CTRL_V) scripts/bgr_ctrl_cosim.v
+
+# The model card carries the absolute path of the compiled netlist, because
+# ngspice runs in each bench's own folder.
+$(CTRL_MODEL): $(CTRL_VVP)
+	printf '%s\n' '* bgr_ctrl_cosim.spice   model card of the controller logic' \
+	  '.model bgr_ctrl_logic d_cosim simulation="ivlng"' \
+	  '+ sim_args=["$(abspath $(CTRL_VVP))"]' > $@
 
 # ------------------------------------------------------------------------------
 # Generated tap network
