@@ -65,6 +65,17 @@ def kit_cells(env, names):
     return path
 
 
+COSIM_MODEL = "bgr_ctrl_logic"
+
+
+def require_cosim(env):
+    """The bgr_ctrl of the netlist must run its logic in Icarus."""
+    text = open(env["SIGNOFF_NETLIST"]).read()
+    if not re.search(r"^\.model\s+%s\s+d_cosim" % COSIM_MODEL, text, re.M | re.I):
+        raise SimError("netlist has no %s d_cosim model, list build/rtl/bgr_ctrl_cosim.spice"
+                       % COSIM_MODEL)
+
+
 def preamble(env, title, parents):
     lines = [title,
              ".include %s" % env["SIGNOFF_HEADER"],

@@ -25,7 +25,6 @@ SLOPE = 13
 STEPS = (3, 6, 1)
 
 RTL = os.path.join(bgrsim.ROOT, "rtl", "bgr_ctrl.sv")
-COSIM_MODEL = "bgr_ctrl_logic"
 
 DYNAMIC = ["en", "core_ok", "hot17", "hot52", "force1", "force0"]
 OUTPUTS = (["member1", "member0"] + ["ptat%d" % k for k in range(4, -1, -1)]
@@ -211,14 +210,6 @@ def read_reference(path, count):
 # Transistor-level run
 # ------------------------------------------------------------------------------
 
-def require_cosim(env):
-    """The controller in the netlist must be the Icarus one."""
-    text = open(env["SIGNOFF_NETLIST"]).read()
-    if not re.search(r"^\.model\s+%s\s+d_cosim" % COSIM_MODEL, text, re.M | re.I):
-        raise bgrsim.SimError("netlist has no %s d_cosim model, list build/rtl/bgr_ctrl_cosim.spice"
-                              % COSIM_MODEL)
-
-
 def pin_lines(pin, moves, vdd):
     node = pin.upper()
     points = ["0 0"]
@@ -323,7 +314,7 @@ def count_errors(expected, seen):
 
 def main():
     env = bgrsim.environment()
-    require_cosim(env)
+    bgrsim.require_cosim(env)
     events = stimulus()
 
     reference = read_reference(run_reference(env["SIGNOFF_DIR"], events), EDGES)

@@ -92,6 +92,7 @@ def member_at(table, index, vdd):
 def main():
     env = bgrsim.environment()
     vdd = env["vdd"]
+    bgrsim.require_cosim(env)
 
     readings = trimflow.readings(env)
     result = routine.trim(readings)

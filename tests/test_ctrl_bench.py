@@ -188,7 +188,7 @@ def test_netlist_without_cosim_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt bgr_ctrl VDD VSS\n.ends bgr_ctrl\n")
     with pytest.raises(bgrsim.SimError):
-        ctrl.require_cosim({"SIGNOFF_NETLIST": str(netlist)})
+        bgrsim.require_cosim({"SIGNOFF_NETLIST": str(netlist)})
 
 
 def test_reference_runs_on_the_rtl(tmp_path):
