@@ -59,3 +59,18 @@ test: unit ctrl-test signoff
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Layout of the core
+# ------------------------------------------------------------------------------
+.PHONY: layout layout-png
+
+CORE_GDS = build/layout/bgr_core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/bgr_core.py ip/bgr_core.spice ip/bgr_ptat.spice
+	$(PYTHON) layout/bgr_core.py -o $(CORE_GDS)
+
+layout-png: $(CORE_GDS) layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$(CORE_GDS) -rd png=doc/bgr_core_layout.png

@@ -57,4 +57,34 @@ xr3c  b_11  E2    VSS sky130_fd_pr__res_high_po w=0.69 l=42.89
 * ------------------------------------------------------------------------------
 xptat VDD VSS SBT SBB SB SAR SA P4 P3 P2 P1 P0 bgr_ptat
 
+* ------------------------------------------------------------------------------
+* Layout dummies, every terminal on VSS
+* ------------------------------------------------------------------------------
+* The ring of sixteen pnps around the array and two resistor segments at each
+* end of both resistor rows.
+xqd1  VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd2  VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd3  VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd4  VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd5  VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd6  VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd7  VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd8  VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd9  VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd10 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd11 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd12 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd13 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd14 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd15 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd16 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+xrd1  VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xrd2  VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xrd3  VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xrd4  VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xrud1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=3.13
+xrud2 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=3.13
+xrud3 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=3.13
+xrud4 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=3.13
+
 .ends bgr_core
