@@ -2,18 +2,14 @@
 # ------------------------------------------------------------------------------
 # bgr_core.py   draws the bandgap core layout in klayout.db
 # ------------------------------------------------------------------------------
-"""Draw bgr_core and write build/layout/bgr_core.gds.
+"""Draw bgr_core from its netlists and write build/layout/bgr_core.gds.
 
-Every net is taken from ip/bgr_core.spice and ip/bgr_ptat.spice.  Devices sit
-in five rows; each terminal drops a metal2 stub to a metal3 track of its net
-in the channel next to its row, and nets that leave a channel or are ports
-run on metal4 trunks at the right edge.  Run from the project root:
+Run from the project root:
     python3 layout/bgr_core.py [-o build/layout/bgr_core.gds]
 """
 
 import argparse
 import os
-import re
 
 import klayout.db as db
 
@@ -515,7 +511,11 @@ def route(top, rows, ports, report):
 # Placement
 # ------------------------------------------------------------------------------
 def long_order():
-    """R1A and R1B in ABBA pairs, the lift, R3, two dummies at each end."""
+    """R1A and R1B in ABBA pairs, the lift, R3, two dummies at each end.
+
+    R3 is 42.89 um long against 41.3 um for the other segments, because its
+    length sets the inflection point; it keeps the same width and heads.
+    """
     order = [None, None]
     for k in range(1, 10):
         a = ("xr1a%d" % k, k % 2 == 0)
