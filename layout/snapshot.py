@@ -37,6 +37,21 @@ for (layer, datatype), colour, name in SHOWN:
     props.frame_color = colour
     props.dither_pattern = 5
     view.insert_layer(view.end_layers(), props)
+# caption above the drawing
+cellview = view.active_cellview()
+layout = cellview.layout()
+box = cellview.cell.bbox()
+caption = layout.layer(255, 0)
+text = pya.Text("bgr_core as drawn, make layout-png", pya.Trans(box.left, box.top + 2500))
+text.size = 2000
+cellview.cell.shapes(caption).insert(text)
+props = pya.LayerPropertiesNode()
+props.source = "255/0@1"
+props.name = "caption"
+props.frame_color = 0x000000
+view.insert_layer(view.end_layers(), props)
+view.set_config("apply-text-trans", "true")
+
 view.max_hier()
 view.zoom_fit()
 view.save_image(png, 1000, 1400)
