@@ -67,9 +67,13 @@ unit: check-taps
 ctrl-test: rtl
 	bash tests/ctrl/run.sh
 
-signoff: rtl
-	$(SIGNOFF) run signoff/bgr.toml 2>&1 | tee build/signoff.log; \
-	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+# The drawn core is signed off first, because the macro simulates its
+# extracted netlist.
+signoff: rtl layout
+	for config in bgr_core bgr; do \
+	  $(SIGNOFF) run signoff/$$config.toml 2>&1 | tee build/signoff_$$config.log; \
+	  tail -n 1 build/signoff_$$config.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
 
 test: unit ctrl-test signoff
 

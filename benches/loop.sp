@@ -25,12 +25,12 @@ xstr vdd 0 vo sense vtap vfb vth17 vth52
 xacore vdd 0 en iba1 sa sb voc bgr_amp cc=0.45 rz=1
 vpc voc vo 0 ac 0
 iic 0 voc 0 ac 0
-xabuf vdd 0 core_ok iba2 vtap vfb vrefc bgr_amp cc=2 rz=1 sink=6 cb=12
+xabuf vdd 0 bufen iba2 vtap vfb vrefc bgr_amp cc=2 rz=1 sink=6 cb=12
 vpb vrefc vref 0 ac 0
 iib 0 vrefc 0 ac 0
 xc17 vdd 0 en ibc1 vth17 va hot17 bgr_cmp
 xc52 vdd 0 en ibc2 vth52 va hot52 bgr_cmp
-xsu vdd 0 en vo sa sb core_ok iba1 iba2 ibc1 ibc2 bgr_startup
+xsu vdd 0 en vo sa sb core_ok iba1 iba2 ibc1 ibc2 bufen bgr_startup
 cw_vo vo 0 150f
 cw_sb sb 0 30f
 cw_sa sa 0 30f

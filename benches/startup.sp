@@ -21,7 +21,7 @@ venb  enb 0 pwl(0 0 40u 0 40.1u {vdd})
 * ------------------------------------------------------------------------------
 * Fixture a
 * ------------------------------------------------------------------------------
-xsua  sua 0 vdd voa saa sba oka ibaa da2 da3 da4 bgr_startup
+xsua  sua 0 vdd voa saa sba oka ibaa da2 da3 da4 bea bgr_startup
 xbufa oka 0 0 vdd vdd boa sky130_fd_sc_hd__buf_1
 
 xampa vdd 0 vdd ibaa saa sba voa bgr_amp cc=0.45 rz=1
@@ -49,7 +49,7 @@ cw_voa voa 0 0.5p
 * ------------------------------------------------------------------------------
 * Fixture b
 * ------------------------------------------------------------------------------
-xsub  sub 0 enb vob sab sbb okb ibb1 ibb2 ibb3 ibb4 bgr_startup
+xsub  sub 0 enb vob sab sbb okb ibb1 ibb2 ibb3 ibb4 beb bgr_startup
 xbufb okb 0 0 vdd vdd bob sky130_fd_sc_hd__buf_1
 
 xampb vdd 0 enb ibb1 sab sbb vob bgr_amp cc=0.45 rz=1

@@ -34,6 +34,15 @@ def expected_member(temp):
 def deck(env, slope, level, step):
     vdd = env["vdd"]
     lines = bgrsim.preamble(env, "whole macro with controller", ["bgr_analog.spice", "bgr_top.spice"])
+
+    # The macro comes first, so its devices take the same mismatch draws as in
+    # the trim decks, whose readings set the codes of this die.
+    ports = (["VDD", "0", "EN", "CLK", "SENSE", "VREF", "FORCE1", "FORCE0"]
+             + ["SLOPE%d" % k for k in range(3, -1, -1)] + ["LEVEL%d" % k for k in range(6, -1, -1)]
+             + ["STEP%d_%d" % (m, k) for m in range(3) for k in range(2, -1, -1)]
+             + ["MEMBER1", "MEMBER0"])
+    lines.append("xdut " + " ".join(ports) + " bgr_top")
+
     lines += ["v_vdd VDD_S 0 pwl(0 0 %g %g)" % (RAMP, vdd),
               "r_vdd VDD_S VDD 1"]
     lines += bgrsim.static_pin("en", "EN", 1)
@@ -67,11 +76,6 @@ def deck(env, slope, level, step):
     for name, value in pins:
         lines += bgrsim.static_pin(name.lower(), name, value)
 
-    ports = (["VDD", "0", "EN", "CLK", "SENSE", "VREF", "FORCE1", "FORCE0"]
-             + ["SLOPE%d" % k for k in range(3, -1, -1)] + ["LEVEL%d" % k for k in range(6, -1, -1)]
-             + ["STEP%d_%d" % (m, k) for m in range(3) for k in range(2, -1, -1)]
-             + ["MEMBER1", "MEMBER0"])
-    lines.append("xdut " + " ".join(ports) + " bgr_top")
     lines += bgrsim.load_network()
     lines += ["c_m1 MEMBER1 0 5f", "c_m0 MEMBER0 0 5f"]
 

@@ -16,9 +16,9 @@ xstr    VDD VSS VO SENSE VTAP VFB VTH17 VTH52
 * Amplifiers
 * ------------------------------------------------------------------------------
 xacore  VDD VSS EN IBA1 SA   SB  VO   bgr_amp cc=0.45 rz=1
-* The buffer is enabled by CORE_OK and holds VREF low until then, so VREF
-* cannot follow VDD while the buffer input stage lacks headroom.
-xabuf   VDD VSS CORE_OK IBA2 VTAP VFB VREF bgr_amp cc=2 rz=1 sink=6 cb=12
+* The buffer holds VREF low until VDD and VO are up, so VREF cannot follow
+* VDD while the buffer input stage lacks headroom.
+xabuf   VDD VSS BUFEN IBA2 VTAP VFB VREF bgr_amp cc=2 rz=1 sink=6 cb=12
 
 * ------------------------------------------------------------------------------
 * Trigger comparators
@@ -29,7 +29,7 @@ xc52    VDD VSS EN IBC2 VTH52 VA HOT52 bgr_cmp
 * ------------------------------------------------------------------------------
 * Bias and start-up
 * ------------------------------------------------------------------------------
-xsu     VDD VSS EN VO SA SB CORE_OK IBA1 IBA2 IBC1 IBC2 bgr_startup
+xsu     VDD VSS EN VO SA SB CORE_OK IBA1 IBA2 IBC1 IBC2 BUFEN bgr_startup
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -7,7 +7,7 @@
 * about 10 mV of SA (ratioed input pair), then latched until EN falls or VDD
 * drops below its level.
 
-.subckt bgr_startup VDD VSS EN VO SA SB CORE_OK IBAMP1 IBAMP2 IBCMP1 IBCMP2
+.subckt bgr_startup VDD VSS EN VO SA SB CORE_OK IBAMP1 IBAMP2 IBCMP1 IBCMP2 BUFEN
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -152,6 +152,20 @@ xqbn2 qb  q   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 xcq   VSS q   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ about 40 fF
 xcqb  VDD qb  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ about 40 fF
 
+* ------------------------------------------------------------------------------
+* Buffer enable, VDD and VO up
+* ------------------------------------------------------------------------------
+* BUFEN = NOR(vhb, vsb) takes the two detector levels behind CORE_OK but not its
+* latch. A latched enable on the buffer gave the operating point a second
+* branch, and every DC point fell back to a transient operating point.
+xbep1 bem   vhb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbep2 BUFEN vsb bem VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xben1 BUFEN vhb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xben2 BUFEN vsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* CORE_OK output
+* ------------------------------------------------------------------------------
 * CORE_OK = NOR(qn, vsb)
 * The vsb pull-down is low threshold and wide, so CORE_OK stays low while VDD
 * is still below the thresholds of the logic.
