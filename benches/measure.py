@@ -212,3 +212,25 @@ def flip_levels(times, out, level, vdd, what="comparator"):
         at = crossing(times, out, vdd / 2, edge, "%s output" % what)
         found.append(interpolate(times, level, at, what))
     return tuple(found)
+
+
+def count_changes(codes):
+    """Number of changes in a sequence of sampled integer codes."""
+    if codes is None or len(codes) < 1:
+        raise MeasureError("changes: no samples")
+    if not all(isinstance(c, int) and not isinstance(c, bool) for c in codes):
+        raise MeasureError("changes: a sample is not an integer code")
+    return sum(1 for a, b in zip(codes, codes[1:]) if a != b)
+
+
+def excursion(times, volts, start, stop, before, after):
+    """Largest distance outside the band between two settled levels, in the window.
+
+    A handover between members that differ by a steady step moves VREF from
+    before to after; only what passes beyond both is transient."""
+    times, volts = _series(times, volts, "excursion")
+    window = [v for t, v in zip(times, volts) if start <= t <= stop]
+    if not window:
+        raise MeasureError("excursion: empty window")
+    low, high = min(before, after), max(before, after)
+    return max(0.0, max(window) - high, low - min(window))

@@ -31,7 +31,7 @@ def expected_member(temp):
     return 0 if temp < 17 else (1 if temp < 52 else 2)
 
 
-def deck(env, slope, level, step):
+def deck(env, slope, level, step, forces=FORCES, stop=STOP, stem="whole"):
     vdd = env["vdd"]
     lines = bgrsim.preamble(env, "whole macro with controller", ["bgr_analog.spice", "bgr_top.spice"])
 
@@ -57,7 +57,7 @@ def deck(env, slope, level, step):
     for bit in (1, 0):
         points = ["0 0"]
         state = 0
-        for at, code in FORCES:
+        for at, code in forces:
             value = (code >> bit) & 1
             points.append("%g %g %g %g" % (at, state * vdd, at + EDGE, value * vdd))
             state = value
@@ -79,9 +79,9 @@ def deck(env, slope, level, step):
     lines += bgrsim.load_network()
     lines += ["c_m1 MEMBER1 0 5f", "c_m0 MEMBER0 0 5f"]
 
-    result = os.path.join(env["SIGNOFF_DIR"], "whole.txt")
+    result = os.path.join(env["SIGNOFF_DIR"], stem + ".txt")
     lines += [".control", "set num_threads=1",
-              "tran 20n %g 0 100n" % STOP,
+              "tran 20n %g 0 100n" % stop,
               "let idd = -i(v_vdd)",
               "wrdata %s v(VREF) v(load) v(MEMBER1) v(MEMBER0) v(xdut.core_ok) idd "
               "v(xdut.ptat4) v(xdut.ptat3) v(xdut.fb4) v(xdut.fb3)" % result,
@@ -89,8 +89,17 @@ def deck(env, slope, level, step):
     return lines, result
 
 
+NAMES = ["vref", "load", "m1", "m0", "core_ok", "idd", "p4", "p3", "f4", "f3"]
+
+
 def member_at(table, index, vdd):
     return 2 * measure.logic_level(table["m1"][index], vdd) + measure.logic_level(table["m0"][index], vdd)
+
+
+def trimmed_codes(env):
+    """Codes of this die from its own insertion readings."""
+    result = routine.trim(trimflow.readings(env))
+    return result.slope, result.level, (result.step0, result.step1, result.step2)
 
 
 def main():
@@ -98,14 +107,10 @@ def main():
     vdd = env["vdd"]
     bgrsim.require_cosim(env)
 
-    readings = trimflow.readings(env)
-    result = routine.trim(readings)
-    slope, level, step = result.slope, result.level, (result.step0, result.step1, result.step2)
-
+    slope, level, step = trimmed_codes(env)
     lines, path = deck(env, slope, level, step)
     bgrsim.run(env, "whole", lines)
-    names = ["vref", "load", "m1", "m0", "core_ok", "idd", "p4", "p3", "f4", "f3"]
-    table = bgrsim.read_table(path, names)
+    table = bgrsim.read_table(path, NAMES)
     times = table["x"]
 
     # start-up
@@ -154,11 +159,15 @@ def main():
                                     "rise" if (member >> bit) & 1 else "fall", "member bit %d" % bit)
             edges.append(edge)
         previous = member
+    # The members differ by a steady step away from their trigger, so only the
+    # excursion beyond both settled levels counts as handover transient.
     for k, edge in enumerate(edges):
         until = edges[k + 1] if k + 1 < len(edges) else STOP
-        settled = measure.mean_over(times, table["load"], until - 10e-6, until - 1e-6)
-        figure("handover_mv", measure.peak_deviation(times, table["load"], edge, edge + 50e-6,
-                                                     settled) * 1e3)
+        before = measure.mean_over(times, table["load"], edge - 10e-6, edge - 1e-6)
+        after = measure.mean_over(times, table["load"], until - 10e-6, until - 1e-6)
+        figure("handover_step_mv", (after - before) * 1e3)
+        figure("handover_mv", measure.excursion(times, table["load"], edge, edge + 50e-6,
+                                                before, after) * 1e3)
     return 0
 
 

@@ -61,7 +61,7 @@ LEVEL_TH52 = 655
 # ------------------------------------------------------------------------------
 FILTER_UNITS_W = 0.35
 FILTER_L = 251          # two of these make 500 kOhm
-FILTER_CAP_PF = 8.0
+FILTER_CAP_PF = 12.0
 FEEDFORWARD_PF = 1.0    # across the level string, keeps VFB low-impedance at 1 MHz
 
 

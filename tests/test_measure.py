@@ -494,3 +494,58 @@ def test_flip_levels_garbled_input_fails():
         measure.flip_levels(times, ["x"] * len(out), level, 1.8)
     with pytest.raises(MeasureError):
         measure.flip_levels(None, out, level, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Code changes
+# ------------------------------------------------------------------------------
+
+def test_count_changes_known_answer():
+    assert measure.count_changes([1, 1, 2, 2, 1, 1, 0]) == 3
+    assert measure.count_changes([2, 2, 2]) == 0
+    assert measure.count_changes([0]) == 0
+
+
+def test_count_changes_order_does_not_matter():
+    assert measure.count_changes([0, 1, 1, 2]) == measure.count_changes([2, 1, 1, 0]) == 2
+
+
+@pytest.mark.parametrize("codes", [None, [], [1, "2"], [1, 2.0], [True, False]])
+def test_count_changes_garbled_input_fails(codes):
+    with pytest.raises(MeasureError):
+        measure.count_changes(codes)
+
+
+# ------------------------------------------------------------------------------
+# Excursion beyond a step
+# ------------------------------------------------------------------------------
+
+def handover(step=0.5e-3, dip=-1.0e-3):
+    """A step from 1.2 V by step at 10 us with a dip of dip at 11 us."""
+    times = np.linspace(0.0, 50e-6, 501)
+    volts = 1.2 + np.where(times >= 10e-6, step, 0.0) + dip * np.exp(-((times - 11e-6) / 1e-6)**2)
+    return times, volts
+
+
+def test_excursion_below_both_levels():
+    times, volts = handover()
+    assert measure.excursion(times, volts, 10e-6, 50e-6, 1.2, 1.2005) == pytest.approx(0.5e-3, abs=2e-6)
+
+
+def test_excursion_above_both_levels_either_order():
+    times, volts = handover(step=-0.5e-3, dip=+1.0e-3)
+    assert measure.excursion(times, volts, 10e-6, 50e-6, 1.2, 1.1995) == pytest.approx(0.5e-3, abs=2e-6)
+    assert measure.excursion(times, volts, 10e-6, 50e-6, 1.1995, 1.2) == pytest.approx(0.5e-3, abs=2e-6)
+
+
+def test_excursion_inside_band_is_zero():
+    times, volts = handover(dip=0.0)
+    assert measure.excursion(times, volts, 0.0, 50e-6, 1.2, 1.2005) == 0.0
+
+
+def test_excursion_bad_input_fails():
+    times, volts = handover()
+    with pytest.raises(MeasureError):
+        measure.excursion(times, volts, 60e-6, 70e-6, 1.2, 1.2005)
+    with pytest.raises(MeasureError):
+        measure.excursion(times[:-2], volts, 0.0, 50e-6, 1.2, 1.2005)

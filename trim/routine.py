@@ -10,7 +10,6 @@ import numpy as np
 
 from .design import DESIGN, Design
 
-KELVIN = 273.15
 MEMBERS = 3
 
 
@@ -119,16 +118,30 @@ class Members:
             raise TrimError(f"member spacings {spacing[0] * 1e6:.2f} and {spacing[1] * 1e6:.2f} "
                             f"uV/C differ by more than {design.spacing_ratio_max:g} times")
 
-        # PTAT slope of one SLOPE code
-        self.ptat = spacing.mean() / design.codes_per_member
+        # Chords with each member's string gain divided out, on the PTAT tap
+        # that each member uses at the nominal SLOPE. The members differ by
+        # more than a PTAT term, so a SLOPE code is read off the quadratic
+        # through the three members in tap position, not a PTAT slope.
+        gains = np.asarray(design.step_eighths, dtype=float)
+        self.gains = gains
+        self.level_at_tap = self.at_low / gains
+        self.slope_at_tap = self.slopes / gains
+        self.taps = design.codes_per_member * np.arange(MEMBERS) + design.slope_nominal
+
+    def weights(self, tap):
+        """Lagrange weights of the three member taps at another tap."""
+        taps = self.taps
+        return np.array([np.prod([(tap - taps[i]) / (taps[j] - taps[i])
+                                  for i in range(MEMBERS) if i != j]) for j in range(MEMBERS)])
 
     def curve(self, member, temperature, slope):
         """Member voltage at nominal LEVEL and STEP with the given SLOPE."""
         temperature = np.asarray(temperature, dtype=float)
         design = self.design
-        base = (self.at_low[member] + self.slopes[member] * (temperature - design.insertion_low)
-                + residual_curvature(temperature, design))
-        return base + (slope - design.slope_nominal) * self.ptat * (temperature + KELVIN)
+        weights = self.weights(design.codes_per_member * member + slope)
+        chord = (weights @ self.level_at_tap
+                 + (weights @ self.slope_at_tap) * (temperature - design.insertion_low))
+        return chord * self.gains[member] + residual_curvature(temperature, design)
 
 
 # ------------------------------------------------------------------------------
