@@ -26,8 +26,8 @@ CASES = ROOT / "tests" / "cases"
 # with the routine.
 LEVEL_TAPS = 1087.0
 EIGHTHS    = (4818.0, 4771.0, 4716.0)
-C2         = -0.63e-6
-C3         = 1.0e-9
+C2         = -0.67e-6
+C3         = -7.0e-10
 SPACING    = 45e-6      # chord slope between adjacent members, V/C
 GRID       = np.arange(-20.0, 86.0)
 TAPS       = np.array([8.0, 16.0, 24.0])

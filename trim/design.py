@@ -32,10 +32,12 @@ class Design:
     range_high: float = 85.0
 
     # Shared curvature at VREF, q(T) = c2*(T - centre)^2 + c3*(T - centre)^3
-    # in V, with c2 in V/C^2 and c3 in V/C^3.
+    # in V, with c2 in V/C^2 and c3 in V/C^3. One set for every corner: the
+    # minimax fit of the trimmed member sweeps at tt, ss_cold and ff_hot. The
+    # curvature grows towards the hot end, and ff_hot bends more than tt.
     curvature_centre: float = 35.0
-    c2: float = -0.63e-6
-    c3: float = 1.0e-9
+    c2: float = -0.67e-6
+    c3: float = -7.0e-10
 
     # target and plausibility limits
     target: float = 1.200
