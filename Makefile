@@ -38,10 +38,12 @@ $(CTRL_VVP): $(CTRL_V) scripts/bgr_ctrl_cosim.v
 	  $(KIT_V)/primitives.v $(KIT_V)/sky130_fd_sc_hd.v $(CTRL_V) scripts/bgr_ctrl_cosim.v
 
 # The model card carries the absolute path of the compiled netlist, because
-# ngspice runs in each bench's own folder.
+# ngspice runs in each bench's own folder. Its output delay is longer than
+# the benches' largest time step: d_cosim cannot take back a step, and with
+# the default 1 ns ngspice abandoned steps after Icarus had moved on.
 $(CTRL_MODEL): $(CTRL_VVP)
 	printf '%s\n' '* bgr_ctrl_cosim.spice   model card of the controller logic' \
-	  '.model bgr_ctrl_logic d_cosim simulation="ivlng"' \
+	  '.model bgr_ctrl_logic d_cosim simulation="ivlng" delay=100n' \
 	  '+ sim_args=["$(abspath $(CTRL_VVP))"]' > $@
 
 # ------------------------------------------------------------------------------
@@ -94,3 +96,19 @@ $(CORE_GDS): layout/bgr_core.py ip/bgr_core.spice ip/bgr_ptat.spice
 
 layout-png: $(CORE_GDS) layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$(CORE_GDS) -rd png=doc/bgr_core_layout.png
+
+# ------------------------------------------------------------------------------
+# Runs outside CI, results recorded in doc/design_notes.rst
+# ------------------------------------------------------------------------------
+.PHONY: crossings spread
+
+crossings: rtl layout
+	bash scripts/crossings.sh
+
+spread: rtl layout
+	mkdir -p build/spread
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim scripts/spread.toml codes --corner $$corner --samples 30 \
+	    > build/spread/$$corner.log 2>&1 || exit 1; \
+	done
+	cat build/spread/*.log

@@ -22,21 +22,22 @@ schematic, tt).
 
 A level string of 1091 units gave 1.02e-3 of VO a code at the nominal tap,
 1.22 mV at VREF. The string was lengthened to 1212 units, so the step is
-9.2e-4, about 1.1 mV.
+9.2e-4, about 1.1 mV. The level string now sits on SENSE (note 17), where
+LEVEL 64 takes tap 1087 of 1193 units, which keeps the same step.
 
-3 Every DC sweep point fell back to gmin stepping
-=================================================
+3 Every DC sweep point restarts with gmin stepping
+==================================================
 
-A trimmed sweep of 106 points took ten minutes. Outside sign-off the same
-deck converged in about 30 Newton iterations a point, but sign-off runs
-ngspice with the kit's compatibility mode (ngbehavior=hsa), and in that mode
-every point of a temperature sweep restarts with gmin stepping, about 3 s a
-point. Raising itl2, gmin or the tolerances did not change this, and a sweep
-without the mode read a 70 uV jump that the mode does not show, so the mode
-was kept. The trim decks now sweep 2 C a point and only over the range where
-each member is needed (141 points a seed). A reset after alterparam reloads
-the netlist (17 s or more), so each member is its own run with its codes in
-the netlist. The trips are read on the 2 C grid, within 1 C.
+A trimmed sweep of 106 points took ten minutes, because ngspice restarts
+every point of a temperature sweep of the macro with dynamic gmin stepping,
+about 3 s a point. This happens with and without the kit's compatibility mode
+(ngbehavior=hsa), so the mode is not the cause. It also means that the
+comparators do not carry their state from one temperature point to the next,
+so trips read from such a sweep show no hysteresis and the step figures at
+those "trips" were not what they claimed. The trim decks now sweep 5 C a
+point over the range where each member is needed (43 points a seed), and the
+trips come from one transient a comparator at a fixed temperature near its
+trigger, with the comparator state carried (note 20).
 
 4 Core loop phase margin of 3 degrees at ss_cold
 ================================================
@@ -61,25 +62,30 @@ With the default 0.5 uA output sink, the buffer's right cascode had only
 raised to 6 uA with a 12 pF cascode-gate filter for 1 MHz rejection, which
 leaves 56.7 degrees at ff_hot in the clean-clone sign-off run.
 
-6 VO overshoot on the 10 us ramp (open)
-=======================================
+6 VO overshoot on supply ramps (open)
+=====================================
 
-The core amplifier drives VO up by itself while VDD is still rising, before
-the bias has started, and VO peaks 5.6 to 8.7% above its final value
-(development deck with a 10 us ramp, schematic, all three corners). VREF does
-not follow, because the VTAP filter and the buffer are slower: the whole bench
-reads at most 0.28% of VREF overshoot. The fix is a start-up hold of the core
-amplifier's output stage until the bias is up.
+The core amplifier drives VO up by itself while VDD is still rising, and VO
+peaks 5.6 to 8.7% above its final value on a 10 us ramp (development deck,
+schematic, all three corners). On the 1 ms ramp at ss_cold VO follows VDD to
+1.34 V while VDD is below about 1.45 V, because the core amplifier cannot
+regulate there (slowramp bench, schematic). The buffer now waits for the VDD
+and VO detectors (note 19), but those trip at about 1.43 V at ss_cold, while
+VO is still swinging, so VREF still overshoots 10.6% on the 1 ms ramp.
+Holding the core amplifier off until the VDD detector trips was also tried:
+VO then starts at 1.43 V, overshoots to 1.44 V and VREF overshoots 12.4%
+(same bench). The remaining route is a buffer enable that waits until the core
+amplifier has headroom, or a core amplifier that regulates down to 1.4 V.
 
 7 Member 3 for one gate delay at gate level (open)
 ==================================================
 
 Going from member 1 (01) to member 2 (10) flips both bits of MEMBER, so the
-synthesised controller can show 11 for about 1 ns. The RTL never shows it. The
-analog trees see the same select bits, so the feedback tree passes a member-2
-tap (its member-3 leaves repeat member 2) for that nanosecond. The glitch is
-kept in the handover figure of the whole bench. A break-before-make register
-order is the fix.
+synthesised controller can show 11 for about 1 ns (the controller testbench
+counts 8 such unit-delay transients in the gate netlist). The RTL never shows
+it. The member tree's member-3 leaves repeat member 2, so the tap is valid
+for that nanosecond, and the VTAP filter removes it. A break-before-make
+register order is the fix.
 
 8 Kit cells missing from command benches
 ========================================
@@ -109,17 +115,29 @@ the start-up overshoot to 1.01%. The release synchroniser now has three
 stages, so the register loads the sample of the second edge, at least one
 clock period after CORE_OK.
 
-11 Curvature constant of the trim routine (open)
-================================================
+11 Trim prediction off by 0.24 to 0.36 mV
+==========================================
 
-The routine predicts each member from its chord and the shared curvature
-q(T) = c2 (T - 35)^2 + c3 (T - 35)^3 with c2 = -0.63 uV/C^2 and
-c3 = 1.0e-9 V/C^3, the values taken from the plan. A cubic fit of the trimmed
-member 1 sweep at tt (trim bench, schematic) gives c2 = -0.632 uV/C^2 and
-c3 = -3.3e-10 V/C^3, and member 0 gives +2.9e-10. The difference in c3 moves
-the predicted curve by about 0.1 mV at the ends of the range, so the chosen
-SLOPE can be one code off the best. The table and the routine's known-answer
-tests are to be updated together from the corner fits.
+The routine predicted each member from its chord, the shared curvature
+q(T) = c2 (T - 35)^2 + c3 (T - 35)^3 with the plan's c2 = -0.63 uV/C^2 and
+c3 = 1.0e-9 V/C^3, and a SLOPE code taken as a pure PTAT term. Against the
+trimmed sweeps of the trim bench (nominal die, extracted core, this revision)
+its composite was off by 0.24 mV at tt, 0.33 mV at ss_cold and 0.36 mV at
+ff_hot, and its predicted steps by up to 0.14 mV. Two causes were found by
+refitting those sweeps. Members 0 and 2 were off by a near-constant 0.07 to
+0.16 mV, because the members differ by more than a PTAT term, so a SLOPE code
+does not move a member by a term proportional to absolute temperature. The
+routine now divides each member's string gain out of its chord and reads a
+SLOPE code off the quadratic through the three members in PTAT tap position,
+which left 0.02 to 0.05 mV at tt and ss_cold with each corner's own
+curvature. The curvature itself differs between corners: a fit gives
+c2 = -0.63, -0.60 and -0.71 uV/C^2 at tt, ss_cold and ff_hot, it grows
+towards the hot end (c3 below zero, the opposite of the plan's figure), and
+at ff_hot member 1 carries a quartic term of about 0.17 mV at the ends. One
+set serves every corner, because the routine sees only a die's six
+readings. The minimax set over the three corners, c2 = -0.67 uV/C^2 and
+c3 = -7.0e-10 V/C^3, leaves 0.22 mV at worst (ff_hot) against the 0.15 mV
+that the prediction row holds, so that row stays open.
 
 12 SLOPE saturates on one mismatch seed (open)
 ==============================================
@@ -133,42 +151,162 @@ of two 40 to 62 kOhm resistors) and from the core amplifier offset. Either a
 wider SLOPE range (a longer PTAT section) or larger units in R3 and the sense
 lift is needed.
 
-13 Step at the trips above 0.4 mV (open)
-========================================
+13 Step at the trips above 0.4 mV
+=================================
 
-On several seeds the member step at the measured trips reaches 0.47 to
-0.80 mV at ss_cold, 0.89 mV at tt and 0.92 mV at ff_hot. The drift of one
-seed at tt (14.4 ppm/C) and three at ff_hot (12.3 to 14.8 ppm/C) is also over
-12 ppm/C. The routine predicts each step at the nominal trigger
-temperature with the plan's curvature constant (note 11), and the sweeps read
-trips on a 2 C grid, so a step is judged up to 1 C away from the real trip.
-The fit of the curvature at each corner and a finer sweep near the trips are
-the next steps.
+On several seeds the member step at the measured trips reached 0.47 to
+0.80 mV at ss_cold, 0.89 mV at tt and 0.92 mV at ff_hot, and the drift of four
+seeds was 12.3 to 14.8 ppm/C. Two causes were found. The STEP code acted
+with the wrong sign: its taps sat in the buffer's feedback divider, where a
+higher tap lowers VREF, while the routine raises VREF with STEP, so every
+correction doubled the step it was meant to remove. The "trips" also came
+from temperature sweeps that carry no comparator state (note 3). In the
+member string on VO a higher STEP tap raises VREF (development deck, tt:
++1.8 mV from STEP 0 to 7 on member 1), and the trips now come from
+transients with the state carried. The nominal die then reads at most
+0.20 mV at tt, 0.24 mV at ss_cold and 0.15 mV at ff_hot at the triggers and at
+every measured trip (trim bench, extracted core).
 
-14 Whole bench at ss_cold and ff_hot (open)
-===========================================
+14 Whole bench at ss_cold and ff_hot
+====================================
 
 At ss_cold the member register took member 2 at the end of acquisition at
 -20 C, although the member output had shown member 0 from 10 us on. At ff_hot
 FORCE 10 gave member 2, and the member then moved through 0 and 1 before the
-next FORCE took effect, so the bench stopped on a second crossing of the
-member bit. The comparator outputs were not recorded in these runs, and the
-cause (a comparator output between the logic thresholds while its bias
-starts, or the FORCE synchroniser) is not yet found.
+next FORCE took effect. With the controller's inner nodes saved, the
+comparators and the synchronisers read correctly, yet flip-flops loaded the
+wrong value inside single time steps of 1 to 2 ns that spanned a clock edge.
+The kit's cell netlists carry no junction areas or parasitics, so a
+flip-flop's inner nodes hold a fraction of a femtofarad and the step control
+does not see their edges. The outcome changed with ngbehavior=hsa, the
+integration method, chgtol and 2 fF net loads, so the cause was the step
+length, not a circuit or logic fault. The gate netlist from yosys now runs in
+Icarus with the kit's Verilog cell models inside ngspice through d_cosim
+(ip/bgr_ctrl.spice), with a kit buffer cell on every input and output, so
+every pin still loads and drives as a cell and clock edges are Icarus events.
+The controller bench compares MEMBER and both select buses with the RTL at
+120 clock edges and finds no difference at tt, ss_cold and ff_hot
+(schematic). ngspice reduces trtol to 1 when XSPICE devices are present.
 
-15 Handover transient of 13 to 16 mV (open)
-===========================================
+15 Handover transient of 13 to 16 mV
+====================================
 
-Each forced handover moves VREF by 13 to 16 mV for several microseconds
-(whole bench, all corners). The feedback tap changes at once, while VO and
-VTAP follow through the core loop and the 500 kOhm and 3.2 pF filter. The
-paths are not yet matched (design review finding DR-1).
+Each forced handover moved VREF by 13 to 16 mV for several microseconds
+(whole bench, all corners). The member gain sat in the buffer's feedback
+divider and changed at once through the buffer loop near 1 MHz, while the VO
+half of the change passed the core loop and the 100 kHz VTAP filter. The
+member gain now sits in a member string on VO ahead of the VTAP filter
+(note 17), so both halves pass the same filter, and the level string moved to
+SENSE with the thresholds. The whole bench at tt then read 1.1 to 1.2 mV,
+mostly a spike of about 3 us where VO settles through the core loop behind
+the member tap's instant change, plus the steady step between members away
+from their trigger (0.3 to 0.5 mV at 27 C). The handover figure now counts
+only the excursion beyond the settled levels before and after, and the
+filter was raised from 8 to 12 pF to shrink the spike. At ff_hot the spike
+still reached 1.28 mV, and the start-up settling grew to 0.34 to 0.42% at
+ss_cold and ff_hot, because VTAP followed VO through 7.7 us (whole bench,
+extracted core). A development deck at ff_hot showed the cause of the spike:
+the member tap lowers the filter input at once by about 1%, and VO makes up
+for it through the core loop within about 1 us, so the filter sees a pulse of
+about 11 mV for 0.6 us. Two ways round were tried and dropped. A 24 pF filter
+bypassed until some microseconds after CORE_OK could not follow VO, because
+the member tap's own 136 kOhm and the tree's switches lay in the bypass
+path, and the pfet bypass was off below 0.8 V at ss_cold. With a lower tap
+impedance and a transmission gate it followed VO, but then passed VO's
+start-up overshoot of 4.6% to VREF, and a buffer enable delayed until VO had
+settled gave an 8.4% overshoot as the buffer itself started (development
+deck, ss_cold). The member string now uses units four times as wide (500 Ohm,
+34 kOhm at the tap), the filter is 500 kOhm and 10 pF, and the member tree's
+select lines pass a 600 kOhm and 1 pF low-pass, so the member tap turns over
+in about 0.6 us, as VO does. The whole bench at ss_cold then read 0.015 mV
+of handover and 0.013% of start-up error (extracted core).
 
-16 Transient operating point in a trimmed sweep (open)
-======================================================
+17 Member gain moved ahead of the VTAP filter
+=============================================
 
-On ss_cold seed 3 one point of the member 1 sweep failed gmin and source
-stepping, and ngspice went on from a transient operating point. The bench
-treats that as a failed simulation, so the seed gives no figures. Under the
-kit's compatibility mode every point of a temperature sweep starts again with
-gmin stepping, which also sets the run time (about 4 s a point).
+The member gain sat in the buffer's feedback divider (note 15). The strings
+were rearranged so that both halves of a member change pass the VTAP filter.
+A member string of 673.6 units on VO carries three groups of eight taps
+(member 2 lowest, STEP an eighth of a unit), and its tree output passes the
+500 kOhm and MIM filter to VTAP. The level string of 1193 units sits on SENSE,
+where LEVEL picks one of 128 taps for VFB (a higher LEVEL takes a lower tap
+and so a higher VREF), and the two comparator thresholds are fixed taps of
+the same string (0.600 and 0.549 of VREF). VREF is g(member, STEP) VO / r(LEVEL),
+a product of two exact ratios that the trim routine now uses in place of
+linear code steps. The core (pnp array, R1A, R1B, R3, the lifts, the PTAT
+section with its tree and the dummy path) is the drawn block bgr_core, and
+the strings are the schematic block bgr_strings.
+
+18 VFB coupling at 1 MHz after the level tree moved to SENSE
+===========================================================
+
+With the level tree on SENSE, psrr_1m fell from 25 to 11.9 dB at tt (psrr
+bench, schematic). VFB sits behind the tree's seven small switches and a tap
+of several hundred kOhm, and the wells of the tree's pfets couple VDD into
+it. A 1 pF MIM from SENSE to VFB holds VFB at high frequency and gave
+24.5 dB (2 pF gave no more, so the buffer's output stage sets what is left).
+
+19 A latched enable on the buffer broke the operating point
+===========================================================
+
+The buffer was first enabled by CORE_OK, so that VREF stays low until the
+core loop runs. The trimmed sweeps then failed: every point needed a
+transient operating point and some failed outright with a time step too small
+(trim bench, tt). CORE_OK is a latch, and with it on the buffer's bias the DC
+problem has a second branch that gmin and source stepping do not leave. The
+same deck with the buffer on EN converged with dynamic gmin stepping in a
+quarter of the time. The buffer is now enabled by BUFEN, the AND of the VDD
+and VO detectors behind CORE_OK but without its latch, which converged as
+well. An operating point at LEVEL 0 in the psrr bench had fallen back to a
+transient one in the same way.
+
+20 Trips with the comparator state carried
+==========================================
+
+Each comparator is run in one transient of 810 us at a fixed temperature
+near its trigger (17 C or 52 C), with a slow triangle of plus and minus 12 mV
+added to the VA it sees. The bench reads VTH - VA at each flip and maps the
+rising flip through the threshold difference of the member active below the
+trigger and the falling flip through that of the member above. A copy of
+bgr_analog carries the triangle source after its last device, so the
+mismatch draws match the sweeps. The nominal die reads trips of 17.8 and
+15.8 C and 52.7 and 50.8 C at tt, with 4.1 mV (2.0 C) of hysteresis (trim
+bench, extracted core).
+
+21 Controller acquisition and blanking
+======================================
+
+From the first clock edge with CORE_OK high the member register drives the
+trees, so a comparator change no longer reaches them without a clock. The
+register loads the first synchroniser stage on the first three edges, so the
+third load takes the sample of the second edge, at least one clock period
+after CORE_OK. That stage runs while CORE_OK is low, because held in reset it
+would load member 0 at the first edge. Loading the comparators directly at
+those edges was rejected: an asynchronous pair sampled by the member register
+could give member 3 when both bits move near an edge. Samples taken on the
+two edges after any later member change are ignored, so a handover
+transient cannot reverse the trip that caused it.
+
+22 Layout of the core
+=====================
+
+The first drawn core failed LVS on packed channel tracks that overlapped
+(66 against 67 nfets), and DRC on via1 enclosure, gate-contact poly and
+n-well enclosure of the n-tap. The track packing now uses the drawn metal
+extent plus 0.35 um, and the enclosures were widened. The first layout fault
+patch shorted nothing, because its metal1 strap stopped 0.12 um short of the
+resistor heads. R3's three segments are 42.89 um long against 41.3 um for R1,
+because that length sets the inflection at the middle tap, and they are
+drawn in the same array with the same width and heads.
+
+23 Icarus time reversal in the whole bench
+==========================================
+
+The whole bench stopped at tt and ff_hot with "time reversal in Icarus Shim
+VPI" a few microseconds into the supply ramp. d_cosim cannot take back a time
+step, and with its default output delay of 1 ns every output of the logic
+made ngspice cut its step, after which a failed Newton step moved time
+behind the point Icarus had reached. The model card now sets an output delay
+of 100 ns, the largest step of the benches, so an output never cuts a step.
+The delay is 0.3% of the clock period, and the controller bench still
+matches the RTL at every edge (ff_hot).

@@ -18,6 +18,7 @@ import sys
 # ------------------------------------------------------------------------------
 UNIT_W = 0.69
 UNIT_L = 3.13          # about 2.0 kOhm with both heads
+MEMBER_UNIT_W = 2.76   # four units wide, about 500 Ohm, for a low tap impedance
 UNIT_OHM = 2000.0
 
 SWITCH = {
@@ -27,7 +28,7 @@ SWITCH = {
     # The pfet stays normal: low-threshold pfets made DC sweeps converge badly.
     "ptat":   ("nfet_01v8_lvt", 1.0, 0.3, "pfet_01v8", 1.0, 0.3),
     "level":  ("nfet_01v8", 0.42, 0.3, "pfet_01v8", 0.42, 0.3),
-    "member": ("nfet_01v8", 2.0, 0.15, "pfet_01v8", 2.0, 0.15),
+    "member": ("nfet_01v8", 8.0, 0.15, "pfet_01v8", 8.0, 0.15),
 }
 
 # ------------------------------------------------------------------------------
@@ -61,14 +62,17 @@ LEVEL_TH52 = 655
 # ------------------------------------------------------------------------------
 FILTER_UNITS_W = 0.35
 FILTER_L = 251          # two of these make 500 kOhm
-FILTER_CAP_PF = 12.0
+FILTER_CAP_PF = 10.0
 FEEDFORWARD_PF = 1.0    # across the level string, keeps VFB low-impedance at 1 MHz
+SELECT_L = 600          # member select low-pass, about 600 kOhm
+SELECT_PF = 1.0         # with the resistor, about 0.6 us, the core loop's response
 
 
 class Netlist:
-    def __init__(self):
+    def __init__(self, unit_w=UNIT_W):
         self.lines = []
         self.count = {}
+        self.unit_w = unit_w
 
     def name(self, prefix):
         self.count[prefix] = self.count.get(prefix, 0) + 1
@@ -76,7 +80,7 @@ class Netlist:
 
     def unit(self, a, b):
         self.lines.append("x%s %s %s VSS sky130_fd_pr__res_high_po w=%g l=%g"
-                          % (self.name("ru"), a, b, UNIT_W, UNIT_L))
+                          % (self.name("ru"), a, b, self.unit_w, UNIT_L))
 
     def string(self, top, bottom, units, stem, named=None):
         """A series string; returns its nodes from the bottom up."""
@@ -117,13 +121,24 @@ class Netlist:
             "x%s %s %s VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26"
             % (self.name("mp"), y, a))
 
-    def tree(self, kind, leaves, bits, out):
+    def slow(self, a, y):
+        """Low-pass on a select line, so its switches turn over gradually."""
+        self.lines.append("x%s %s %s VSS sky130_fd_pr__res_high_po w=0.35 l=%g"
+                          % (self.name("rs"), a, y, SELECT_L))
+        side = math.sqrt(SELECT_PF * 500)
+        self.lines.append("x%s %s VSS sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f"
+                          % (self.name("cs"), y, side, side))
+
+    def tree(self, kind, leaves, bits, out, slow=False):
         """Binary transmission-gate tree, bit 0 at the leaves."""
         level = list(leaves)
         for k, bit in enumerate(bits):
             true, comp = "%s_t" % bit, "%s_b" % bit
-            self.inverter(bit, comp)
-            self.inverter(comp, true)
+            self.inverter(bit, comp + "d" if slow else comp)
+            self.inverter(comp + "d" if slow else comp, true + "d" if slow else true)
+            if slow:
+                self.slow(comp + "d", comp)
+                self.slow(true + "d", true)
             merged = []
             for pair in range(len(level) // 2):
                 node = out if len(level) == 2 else "%s_n%d_%d" % (kind, k + 1, pair)
@@ -160,7 +175,7 @@ def ptat():
 
 
 def strings():
-    net = Netlist()
+    net = Netlist(MEMBER_UNIT_W)
     body = net.lines
 
     body.append("* Member string on VO")
@@ -180,9 +195,11 @@ def strings():
     body.append("* Top part")
     net.string("VO", "mb_g0t", MEMBER_TOP, "mb_top")
     body.append("")
-    body.append("* Member tree, member 3 leaves repeat member 2")
+    body.append("* Member tree, member 3 leaves repeat member 2. Its select lines turn")
+    body.append("* over in about 0.6 us, as VO does through the core loop when the PTAT")
+    body.append("* tap changes, so the two halves of a handover reach the filter together.")
     leaves = groups[0] + groups[1] + groups[2] + groups[2]
-    net.tree("member", leaves, pins("F", 5)[::-1], "VMT")
+    net.tree("member", leaves, pins("F", 5)[::-1], "VMT", slow=True)
 
     body.append("")
     body.append("* VTAP low-pass, 500 kOhm fixed ahead of the MIM")
@@ -190,9 +207,10 @@ def strings():
     body.append("xrf2 vf_1 VTAP VSS sky130_fd_pr__res_high_po w=%g l=%g" % (FILTER_UNITS_W, FILTER_L))
     side = math.sqrt(FILTER_CAP_PF * 500)
     body.append("xcf VTAP VSS sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f" % (side, side))
-
+    body.append("")
     body.append("")
     body.append("* Level string on SENSE with the threshold taps")
+    net.unit_w = UNIT_W
     nodes = net.string("SENSE", "VSS", LEVEL_UNITS, "lv", {LEVEL_TH17: "VTH17", LEVEL_TH52: "VTH52"})
     body.append("")
     body.append("* Level tree")
@@ -204,7 +222,8 @@ def strings():
     side = math.sqrt(FEEDFORWARD_PF * 500)
     body.append("xcff SENSE VFB sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f" % (side, side))
 
-    ports = ["VDD", "VSS", "VO", "SENSE", "VTAP", "VFB", "VTH17", "VTH52"] + pins("L", 7) + pins("F", 5)
+    ports = (["VDD", "VSS", "VO", "SENSE", "VTAP", "VFB", "VTH17", "VTH52"]
+             + pins("L", 7) + pins("F", 5))
     return "bgr_strings", "member and level strings, trees and VTAP filter", ports, body
 
 
