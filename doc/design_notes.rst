@@ -277,14 +277,17 @@ bench, extracted core).
 ======================================
 
 From the first clock edge with CORE_OK high the member register drives the
-trees, so a comparator change no longer reaches them without a clock. The
-register loads the first synchroniser stage on the first three edges, so the
-third load takes the sample of the second edge, at least one clock period
-after CORE_OK. That stage runs while CORE_OK is low, because held in reset it
-would load member 0 at the first edge. Loading the comparators directly at
-those edges was rejected: an asynchronous pair sampled by the member register
-could give member 3 when both bits move near an edge. Samples taken on the
-two edges after any later member change are ignored, so a handover
+trees, so a comparator change no longer reaches them without a clock, and it
+loads the comparators on the first two edges. Loading them straight from the
+comparators was rejected, because a register that samples an asynchronous
+pair can take member 3 when both bits move near an edge. Loading them from
+the rising-edge synchroniser was tried next, on three edges so that the last
+load took a sample one period after CORE_OK. At ff_hot the member then
+changed at 76 us, after the 70 us at which start-up is judged, and the start-up
+error read 0.34% (whole bench, extracted core). The acquisition sample is now
+taken on the falling edge before each load, which leaves half a period for a
+metastable flip-flop and ends acquisition at the second edge. Samples taken on
+the two edges after any later member change are ignored, so a handover
 transient cannot reverse the trip that caused it.
 
 22 Layout of the core

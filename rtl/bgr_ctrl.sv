@@ -28,28 +28,26 @@ module bgr_ctrl (
     // Reset and acquisition
     // ---------------------------------------------------------------------------
 
-    logic       arst_n;
-    logic       started;
-    logic [1:0] acquire;
-    logic       run;
+    logic arst_n;
+    logic started;
+    logic run;
 
     assign arst_n = en & core_ok;
 
     // The member register drives the trees from the first edge after release
-    // (started) and loads the synchronised comparators on the first three
-    // edges. The third load takes the sample of the second edge, at least one
-    // clock period after core_ok, when VREF and with it the thresholds have
-    // settled. Debounce takes over at the fourth edge (run).
+    // (started) and loads the comparators on the first two edges. Debounce
+    // takes over at the third edge (run). The acquisition sample is taken on
+    // the falling edge before each load, which leaves half a period for a
+    // metastable flip-flop to resolve and still ends acquisition at the
+    // second edge, within the start-up time.
     always_ff @(posedge clk or negedge arst_n)
         if (!arst_n) begin
             started <= 1'b0;
-            acquire <= 2'd0;
+            run     <= 1'b0;
         end else begin
             started <= 1'b1;
-            acquire <= {acquire[0], started};
+            run     <= started;
         end
-
-    assign run = acquire[1];
 
     // ---------------------------------------------------------------------------
     // Input synchronisers
@@ -57,17 +55,18 @@ module bgr_ctrl (
 
     logic [1:0] hot_meta, hot_sync;
     logic [1:0] force_meta, force_sync, force_last, force_code;
+    logic [1:0] hot_acquire;
     logic       meta_valid, sync_valid;
     logic [1:0] blank;
 
-    // The first comparator stage runs while core_ok is low, so that the
-    // register can load a synchronised sample from the first edge on.
-    always_ff @(posedge clk or negedge en)
-        if (!en) hot_meta <= 2'b00;
-        else     hot_meta <= {hot52, hot17};
+    // runs while core_ok is low, so the first load is a settled sample
+    always_ff @(negedge clk or negedge en)
+        if (!en) hot_acquire <= 2'b00;
+        else     hot_acquire <= {hot52, hot17};
 
     always_ff @(posedge clk or negedge arst_n)
         if (!arst_n) begin
+            hot_meta   <= 2'b00;
             hot_sync   <= 2'b00;
             meta_valid <= 1'b1;
             sync_valid <= 1'b1;
@@ -76,6 +75,7 @@ module bgr_ctrl (
             force_last <= 2'b00;
             force_code <= 2'b00;
         end else begin
+            hot_meta   <= {hot52, hot17};
             hot_sync   <= hot_meta;
             meta_valid <= blank == 2'd0;
             sync_valid <= meta_valid;
@@ -105,7 +105,7 @@ module bgr_ctrl (
         candidate_next = candidate;
         count_next     = 2'd0;
         if (!run)
-            member_next = decode(hot_meta);
+            member_next = decode(hot_acquire);
         else if (force_code != 2'b00)
             member_next = force_code - 2'd1;
         else if (!sync_valid || want == member_q)

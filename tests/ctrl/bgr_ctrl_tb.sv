@@ -195,37 +195,32 @@ module bgr_ctrl_tb;
         en = 1;
         settle();
         check(member == 2'd1, "acquisition: en high, core_ok low");
-        edges(1);
-        check(member == 2'd1, "acquisition: clock edges leave the raw decode with core_ok low");
         core_ok = 1;
         set_hot(1, 1);
         check(member == 2'd2, "acquisition: follows comparators before the first edge");
         set_hot(0, 1);
         check(member == 2'd1, "acquisition: follows comparators without a clock");
 
-        // The register drives the trees from the first edge on and loads the
-        // synchronised sample of the edge before on each of the first three
-        // edges: members 1, 2 and 0 here.
+        // The first two edges sample members 2 and 1, and the register drives
+        // the trees from the first edge on.
         set_hot(1, 1);
         edges(1);
-        check(member == 2'd1, "acquisition: first edge loads the sample of the edge before");
+        check(member == 2'd2, "acquisition: first edge loads member 2");
         set_hot(0, 0);
-        check(member == 2'd1, "acquisition: register drives the trees after the first edge");
-        edges(1);
-        check(member == 2'd2, "acquisition: second edge loads the first sample");
+        check(member == 2'd2, "acquisition: register drives the trees after the first edge");
         set_hot(0, 1);
         edges(1);
-        check(member == 2'd0, "acquisition: third edge loads the second sample");
+        check(member == 2'd1, "acquisition: second edge loads member 1");
         set_hot(1, 1);
-        check(member == 2'd0, "acquisition: register holds after the third edge");
+        check(member == 2'd1, "acquisition: register holds after the second edge");
         edges(1);
-        check(member == 2'd0, "acquisition: ends at the third edge");
+        check(member == 2'd1, "acquisition: ends at the second edge");
 
-        // The change at the third edge blanks the next two samples, so the
-        // member moves at edge 11 and not at edge 9.
-        allowed = 3'b101;
+        // The change at the second edge blanks the samples of edges 3 and 4,
+        // so the member moves at edge 10 and not at edge 8.
+        allowed = 3'b110;
         edges(6);
-        check(member == 2'd0, "blanking: two samples after the acquisition change ignored");
+        check(member == 2'd1, "blanking: two samples after the acquisition change ignored");
         edges(1);
         check(member == 2'd2, "blanking: debounce resumes after two samples");
 
@@ -384,6 +379,22 @@ module bgr_ctrl_tb;
         check(member == 2'd2 && selects_ok(), "reset: acquired member 2 after core_ok");
         edges(6);
         check(member == 2'd2 && selects_ok(), "reset: no unknown and no stale state");
+
+        // The acquisition sample is taken on the falling edge, so a change
+        // between that edge and the load reaches the register one edge later.
+        allowed = 3'b111;
+        core_ok = 0;
+        set_hot(0, 0);
+        core_ok = 1;
+        @(negedge clk);
+        #(PERIOD / 4);
+        hot52 = 1;
+        hot17 = 1;
+        @(posedge clk);
+        settle();
+        check(member == 2'd0, "acquisition: a change after the falling edge waits for the next load");
+        edges(1);
+        check(member == 2'd2, "acquisition: the second load takes it");
 
         // every settled output in the running phases
         check(watched > 20, $sformatf("monitor: saw %0d output changes", watched));
