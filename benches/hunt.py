@@ -31,7 +31,9 @@ def main():
     times = table["x"]
 
     # member once a clock period, from the end of acquisition to the end
-    core_ok = measure.crossing(times, table["core_ok"], vdd / 2, "rise", "core_ok")
+    # CORE_OK can glitch once while VDD is still ramping; the last rise counts
+    core_ok, rises = measure.last_crossing(times, table["core_ok"], vdd / 2, "rise", "core_ok")
+    figure("core_ok_rises", rises)
     members = []
     sample = core_ok + 3 * whole.PERIOD
     while sample < STOP:
@@ -40,6 +42,7 @@ def main():
         sample += whole.PERIOD
     figure("core_ok_us", core_ok * 1e6)
     figure("member_changes", measure.count_changes(members))
+    figure("member_reversals", measure.count_reversals(members))
     figure("member_final", members[-1])
     final = measure.mean_over(times, table["load"], STOP - 20e-6, STOP)
     figure("vref_v", final)

@@ -69,6 +69,22 @@ def crossing(xs, ys, level, edge, what="signal"):
     return found[0]
 
 
+def last_crossing(xs, ys, level, edge, what="signal"):
+    """Abscissa of the last crossing of level on the given edge; returns it
+    and the number of such crossings. At least one must exist."""
+    xs, ys = _series(xs, ys, what)
+    if edge not in ("rise", "fall"):
+        raise MeasureError("%s: edge must be rise or fall" % what)
+    found = []
+    for k in range(len(xs) - 1):
+        a, b = ys[k] - level, ys[k + 1] - level
+        if (edge == "rise" and a < 0 <= b) or (edge == "fall" and a >= 0 > b):
+            found.append(xs[k] + (xs[k + 1] - xs[k]) * a / (a - b))
+    if not found:
+        raise MeasureError("%s: no %s crossing of %g" % (what, edge, level))
+    return found[-1], len(found)
+
+
 def active_member(temp, switch_low, switch_high):
     return 0 if temp < switch_low else (1 if temp < switch_high else 2)
 
@@ -234,3 +250,14 @@ def excursion(times, volts, start, stop, before, after):
         raise MeasureError("excursion: empty window")
     low, high = min(before, after), max(before, after)
     return max(0.0, max(window) - high, low - min(window))
+
+
+def count_reversals(codes):
+    """Changes back to a code that the sequence held before and left."""
+    count_changes(codes)
+    seen, reversals = {codes[0]}, 0
+    for a, b in zip(codes, codes[1:]):
+        if a != b:
+            reversals += b in seen
+            seen.add(b)
+    return reversals

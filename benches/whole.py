@@ -21,8 +21,9 @@ from trim import routine           # noqa: E402
 RAMP = 10e-6
 SETTLE_AT = RAMP + 60e-6
 PERIOD = 1 / 32768.0
-FORCES = [(130e-6, 1), (270e-6, 2), (430e-6, 1)]    # FORCE code 01 is member 0
-STOP = 600e-6
+# A FORCE code takes effect at the fifth clock edge at the latest (153 us)
+FORCES = [(130e-6, 1), (300e-6, 2), (470e-6, 1)]    # FORCE code 01 is member 0
+STOP = 640e-6
 SETTLED = (110e-6, 128e-6)
 EDGE = 5e-9
 
@@ -119,7 +120,9 @@ def main():
     figure("settle_err_pct", measure.settle_err_pct(times, table["load"], SETTLE_AT, final))
     figure("overshoot_pct", measure.overshoot_pct(times, table["load"], final, 0, SETTLED[1]))
     figure("idd_ua", measure.mean_over(times, table["idd"], *SETTLED) * 1e6)
-    core_ok = measure.crossing(times, table["core_ok"], vdd / 2, "rise", "core_ok")
+    # CORE_OK can glitch once while VDD is still ramping; the last rise counts
+    core_ok, rises = measure.last_crossing(times, table["core_ok"], vdd / 2, "rise", "core_ok")
+    figure("core_ok_rises", rises)
     figure("core_ok_us", core_ok * 1e6)
 
     # member checks, once a clock period in the middle of the low phase

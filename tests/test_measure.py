@@ -549,3 +549,46 @@ def test_excursion_bad_input_fails():
         measure.excursion(times, volts, 60e-6, 70e-6, 1.2, 1.2005)
     with pytest.raises(MeasureError):
         measure.excursion(times[:-2], volts, 0.0, 50e-6, 1.2, 1.2005)
+
+
+# ------------------------------------------------------------------------------
+# Last crossing
+# ------------------------------------------------------------------------------
+
+def test_last_crossing_takes_the_final_rise():
+    xs = [0, 1, 2, 3, 4, 5, 6]
+    ys = [0, 1, 0, 0, 1, 1, 1]
+    at, count = measure.last_crossing(xs, ys, 0.5, "rise")
+    assert at == pytest.approx(3.5) and count == 2
+
+
+def test_last_crossing_on_falling_edge():
+    xs = [0, 1, 2, 3, 4]
+    ys = [1, 0, 1, 1, 0]
+    at, count = measure.last_crossing(xs, ys, 0.5, "fall")
+    assert at == pytest.approx(3.5) and count == 2
+    assert measure.last_crossing(xs, ys, 0.5, "rise") == (pytest.approx(1.5), 1)
+
+
+def test_last_crossing_without_one_fails():
+    with pytest.raises(MeasureError, match="no rise"):
+        measure.last_crossing([0, 1, 2], [1, 1, 1], 0.5, "rise")
+    with pytest.raises(MeasureError):
+        measure.last_crossing([0, 1, 2], [0, 1], 0.5, "rise")
+
+
+def test_count_reversals_known_answer():
+    assert measure.count_reversals([0, 0, 1, 1, 2]) == 0
+    assert measure.count_reversals([1, 0, 1]) == 1
+    assert measure.count_reversals([0, 1, 0, 1, 0]) == 3
+    assert measure.count_reversals([2]) == 0
+
+
+def test_count_reversals_either_direction():
+    assert measure.count_reversals([2, 1, 2]) == measure.count_reversals([0, 1, 0]) == 1
+
+
+@pytest.mark.parametrize("codes", [None, [], [0, "1"]])
+def test_count_reversals_garbled_input_fails(codes):
+    with pytest.raises(MeasureError):
+        measure.count_reversals(codes)
