@@ -94,3 +94,12 @@ $(CORE_GDS): layout/bgr_core.py ip/bgr_core.spice ip/bgr_ptat.spice
 
 layout-png: $(CORE_GDS) layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$(CORE_GDS) -rd png=doc/bgr_core_layout.png
+
+# ------------------------------------------------------------------------------
+# Design review runs, outside CI
+# ------------------------------------------------------------------------------
+.PHONY: review-runs
+
+review-runs: rtl layout
+	mkdir -p build/dev
+	$(PYTHON) scripts/review_runs.py --signoff $(SIGNOFF) | tee build/dev/review_runs.log
