@@ -248,6 +248,18 @@ def nearest_edge(times, clock, vdd, at):
     return min(found, key=lambda t: abs(t - at))
 
 
+def force_latency(edges, forces, count):
+    """Longest time from a FORCE change to its count-th clock edge."""
+    delays = []
+    for at, _ in forces:
+        later = [e for e in edges if e > at]
+        if len(later) >= count:
+            delays.append(later[count - 1] - at)
+    if not delays:
+        raise measure.MeasureError("clock: no FORCE change reaches edge %d" % count)
+    return max(delays)
+
+
 def force_windows(edges, forces, stop, count):
     """(start, member) of each FORCE code, from the count-th clock edge after
     the code changes; codes that take effect after stop are left out."""
@@ -414,8 +426,7 @@ def whole_checks(env, table, slope, step, check_from):
     figure("acquired_member", acquired)
     edges = clock_edges(times, table["clk"], vdd)
     windows = force_windows(edges, whole.FORCES, whole.STOP, FORCE_EDGES)
-    figure("force_latency_us", max(start - at for (start, _), (at, _) in zip(windows, whole.FORCES))
-           * 1e6)
+    figure("force_latency_us", force_latency(edges, whole.FORCES, FORCE_EDGES) * 1e6)
     register = edges_after(times, table["clk"], vdd, core_ok - SKEW_TOLERANCE, 1)[0]
     figure("wrong_member_us", wrong_member_time(changes, expected, register, windows[0][0]) * 1e6)
     if not member_held(changes, expected, check_from, windows[0][0]):

@@ -27,6 +27,7 @@ BENCHES = {
     "review_skew_0":       ("skew 0", WHOLE_CELLS),
     "review_skew_50":      ("skew 50", WHOLE_CELLS),
     "review_skew_100":     ("skew 100", WHOLE_CELLS),
+    "review_skew_early":   ("skew -50", WHOLE_CELLS),
     "review_direct":       ("direct", TRIM_CELLS),
 }
 
@@ -40,6 +41,9 @@ RUNS = [
     ("review_direct", "ff_hot"),
     ("review_offset_plus", "ss_cold"),
     ("review_offset_minus", "ss_cold"),
+    ("review_offset_plus", "ff_hot"),
+    ("review_offset_minus", "ff_hot"),
+    ("review_skew_early", "ff_hot"),
 ]
 
 PARALLEL = 2

@@ -175,6 +175,27 @@ def test_clock_delay_before_start_fails():
         review.clock_delay(1e-9, 0, 10e-9, 30e-6, edge=0)
 
 
+def test_force_windows_fifth_edge():
+    edges = [10.0 * k for k in range(1, 40)]
+    windows = review.force_windows(edges, [(125, 1), (270, 2)], 330, 5)
+    assert windows == [(170.0, 0), (320.0, 1)]
+
+
+def test_force_windows_late_code_left_out():
+    edges = [10.0 * k for k in range(1, 40)]
+    assert review.force_windows(edges, [(125, 1), (290, 3)], 330, 5) == [(170.0, 0)]
+
+
+def test_force_latency_known():
+    edges = [10.0 * k for k in range(1, 40)]
+    assert review.force_latency(edges, [(125, 1), (291, 2)], 5) == pytest.approx(49)
+
+
+def test_force_latency_without_edges_fails():
+    with pytest.raises(MeasureError):
+        review.force_latency([10.0, 20.0], [(125, 1)], 5)
+
+
 # ------------------------------------------------------------------------------
 # Curve difference
 # ------------------------------------------------------------------------------
