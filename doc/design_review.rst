@@ -111,8 +111,9 @@ named in the table are described in section 3.
      - whole, slowramp and enstart benches at every corner, core_ok_us.
        Offset runs (section 3.1, extracted core): with the core amplifier
        offset at plus and minus 3 sigma (3.3 mV) CORE_OK rises at 9.34 us at
-       tt and 11.32 us at ss_cold, the right member is acquired and
-       member_ok is 1.
+       tt, 11.32 us at ss_cold and 7.79 to 7.84 us at ff_hot, the right
+       member is acquired and member_ok is 1. At ff_hot VREF is 0.33 to
+       0.37% low at 70 us (DR-7, section 3.4).
    * - DR-12
      - The handover dip moves the thresholds by 5 to 12 C against 2 C of
        hysteresis, so a start-up near 19 or 54 C hunts between members.
@@ -298,18 +299,38 @@ extracted core).
      - 1
      - 1.20064
      - 0.039
-@@FFHOT@@
+   * - +3.3 mV
+     - ff_hot
+     - 7, 29
+     - 1.2894
+     - 7.79
+     - 2
+     - 1
+     - 1.19947
+     - 0.333
+   * - -3.3 mV
+     - ff_hot
+     - 7, 111
+     - 1.1940
+     - 7.84
+     - 2
+     - 1
+     - 1.19900
+     - 0.370
 
 VREF is the mean from 110 to 128 us, and the error at 70 us is taken against
 it. In every run CORE_OK rose, the member for the temperature was acquired,
 every FORCE code took effect at the fifth clock edge after it changed and was
 held (member_ok), and no select disagreed with MEMBER for longer than 20 ns
-after CORE_OK. The forced handovers moved VREF by 1.19 to 1.26 mV at tt and
-1.58 to 1.65 mV at ss_cold. LEVEL stays inside its range (30 to 112 of 0 to
-127). At tt the register drives member 0 for 61 us during acquisition, as in
-section 3.3, but members 0 and 1 lie close at 27 C, so VREF still settles.
-The +3.3 mV runs at tt and ss_cold logged two and one d_cosim time reversals
-of 0.8 and 0.2 ns near CORE_OK, which the review bench reports and accepts.
+after CORE_OK. The forced handovers moved VREF by 1.19 to 1.26 mV at tt,
+1.58 to 1.65 mV at ss_cold and 3.56 to 6.20 mV at ff_hot. LEVEL stays inside
+its range (29 to 112 of 0 to 127). These runs keep the whole bench's clock,
+whose first edge comes at 15.3 us. At tt and ff_hot the register drives
+member 0 for 61 us during acquisition, as in section 3.3. Members 0 and 1 lie
+close at 27 C, so VREF still settles at tt, but at ff_hot member 2 arrives at
+76.3 us and VREF is 0.33 to 0.37% low at 70 us.
+The +3.3 mV runs logged one or two d_cosim time reversals of 0.2 to 0.8 ns
+near CORE_OK, which the review bench reports and accepts.
 
 3.2 Direct PTAT leaf
 --------------------
@@ -371,8 +392,9 @@ time after CORE_OK, each step a 20 us run that repeats the start of the full
 one. CORE_OK rises at 7.82 us at ff_hot, before the end of the 10 us ramp, so
 the edge near CORE_OK is the first clock edge of the run. Every time point
 after CORE_OK is checked for MEMBER, ptat_sel and fb_sel. The table below
-gives the figures of ``make review-runs`` (benches review_skew_0,
-review_skew_50 and review_skew_100, ff_hot, extracted core).
+gives the figures of ``make review-runs`` (benches review_skew_early,
+review_skew_0, review_skew_50 and review_skew_100, ff_hot, extracted core).
+review_skew_early puts the edge 50 ns before CORE_OK.
 
 .. list-table::
    :header-rows: 1
@@ -386,6 +408,14 @@ review_skew_50 and review_skew_100, ff_hot, extracted core).
      - member_ok
      - VREF at 70 us (V)
      - Error at 70 us (%)
+   * - review_skew_early
+     - -49.6
+     - 7.864
+     - 0, 2 at 68.85 us
+     - 30.5
+     - 1
+     - 1.19337
+     - 0.472
    * - review_skew_0
      - 41.7
      - 7.815
@@ -412,7 +442,7 @@ review_skew_50 and review_skew_100, ff_hot, extracted core).
      - 0.485
 
 The error at 70 us is taken against the mean VREF from 110 to 128 us,
-1.19903 V in all three runs, and fails the 0.1% of the startup row. No select
+1.19903 V in all four runs, and fails the 0.1% of the startup row. No select
 disagreed with MEMBER for longer than 20 ns, member 2 was held from the end of
 acquisition to the first FORCE, and every FORCE code took effect at the fifth
 clock edge after it changed, so member_ok is 1. The member is wrong while the
@@ -422,14 +452,19 @@ at the second edge the sample of the first edge, both taken while VREF and
 the comparator thresholds are still rising. VREF is 0.90 V at 10 us and
 1.166 V at 20 us, and the comparators read hot at 15.6 us (17 C) and 18.6 us
 (52 C) in review_skew_50. Member 0 is therefore driven for two clock periods, and the
-handover to member 2 at 68.9 us is 1 us before the 70 us sample.
+handover to member 2 at 68.9 us is 1 us before the 70 us sample. With the
+edge 50 ns before CORE_OK that edge is taken in reset, the raw decode moves
+MEMBER to 1 and 2 as the comparators resolve, and the register loads member 0
+for one clock period from 38.3 us. In that run MEMBER passed through 3 for
+less than 20 ns while the raw decode moved from 1 to 2.
 
 The edge could not be placed from 0 to 41 ns after CORE_OK. In the 20 us
 search runs an edge up to about 45 ns before the free CORE_OK time delayed
 CORE_OK to 9 to 50 ns after the edge. The cause of that shift was not
-found. Two of the search runs logged d_cosim time reversals of 0.8 to
-0.9 ns, when ngspice rejected a step after Icarus had advanced. The full runs
-logged none.
+found. Runs with the edge at or before CORE_OK logged d_cosim time
+reversals of 0.8 to 0.9 ns, when ngspice rejected a step after Icarus had
+advanced (two in the full review_skew_early run). The full runs with the edge
+after CORE_OK logged none.
 
 3.4 Failures found
 ------------------
@@ -444,7 +479,8 @@ that are fractions of it are up. The member register loads the first-stage
 comparator sample at each of the first three edges after CORE_OK, so the
 first load takes a sample from before the release and the second load the
 sample of the first edge, and both read member 0. At ff_hot member 0 is
-driven for 61 us and VREF is 0.48% low at 70 us. The fix is to release the
+driven for 61 us and VREF is 0.33 to 0.48% low at 70 us in every ff_hot
+run, with or without core offset. The fix is to release the
 controller only once VREF is up as well (a level detector on SENSE next to
 the VDD and VO detectors), and to load the raw decode, which the trees already
 follow, at the first edge.
