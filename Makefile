@@ -98,7 +98,7 @@ layout-png: $(CORE_GDS) layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$(CORE_GDS) -rd png=doc/bgr_core_layout.png
 
 # ------------------------------------------------------------------------------
-# Runs outside CI, results recorded in doc/design_notes.rst
+# Runs outside CI, results recorded in doc/
 # ------------------------------------------------------------------------------
 .PHONY: crossings spread
 
@@ -112,3 +112,9 @@ spread: rtl layout
 	    > build/spread/$$corner.log 2>&1 || exit 1; \
 	done
 	cat build/spread/*.log
+
+.PHONY: review-runs
+
+review-runs: rtl layout
+	mkdir -p build/dev
+	$(PYTHON) scripts/review_runs.py --signoff $(SIGNOFF) | tee build/dev/review_runs.log
