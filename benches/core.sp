@@ -4,7 +4,7 @@ bgr_core operating point with the core loop closed
 * ------------------------------------------------------------------------------
 * The amplifier and the start-up are schematics that close the loop; only the
 * core comes from its layout. The PTAT tap is held at code 16, mid-range.
-.include $ROOT/ip/bgr_amp.spice
+.include $ROOT/ip/bgr_coreamp.spice
 .include $ROOT/ip/bgr_startup.spice
 
 .param pcode=16
@@ -24,7 +24,7 @@ vp0 p0 0 {vdd*(pcode-2*floor(pcode/2))}
 * Core, amplifier and start-up
 * ------------------------------------------------------------------------------
 xcore vdd 0 vo sa sb va p4 p3 p2 p1 p0 bgr_core
-xamp  vdd 0 en iba1 sa sb vo bgr_amp cc=0.45 rz=1
+xamp  vdd 0 en iba1 sa sb vo bgr_coreamp cc=1 rz=1
 xsu   vdd 0 en vo sa sb core_ok iba1 iba2 ibc1 ibc2 bufen bgr_startup
 
 * unused bias outputs, about 0.1 V each

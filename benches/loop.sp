@@ -3,7 +3,8 @@ bgr_analog loop gain of both amplifier loops
 * loop.sp   phase margin of the core loop and the Kelvin buffer
 * ------------------------------------------------------------------------------
 * The blocks of bgr_analog are placed one by one so that each amplifier output
-* can carry a Tian probe, a voltage and a current injection at the break.
+* can carry a Tian probe, a voltage and a current injection at the break. The
+* loops are broken one at a time, in four ac runs.
 .include $ROOT/benches/fixture.spice
 
 .param pcode=16 lcode=64 fcode=12
@@ -22,7 +23,7 @@ xen  en_a 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 xcore vdd 0 vo sa sb va p4 p3 p2 p1 p0 bgr_core
 xstr vdd 0 vo sense vtap vfb vth17 vth52
 + l6 l5 l4 l3 l2 l1 l0 f4 f3 f2 f1 f0 bgr_strings
-xacore vdd 0 en iba1 sa sb voc bgr_amp cc=0.45 rz=1
+xacore vdd 0 en iba1 sa sb voc bgr_coreamp cc=1 rz=1
 vpc voc vo 0 ac 0
 iic 0 voc 0 ac 0
 xabuf vdd 0 bufen iba2 vtap vfb vrefc bgr_amp cc=2 rz=1 sink=6 cb=12
@@ -47,31 +48,45 @@ xfix vdd vref sense load
 
 .control
 set num_threads=1
+* Gmin and source stepping fail on this macro, and the default 10 us
+* transient fallback ends before CORE_OK and the VTAP filter have settled.
+optran 1 1 1 100n 100u 0
 save vo voc vref vrefc load vpc#branch vpb#branch
 
-* ------------------------------------------------------------------------------
-* Voltage injection, then current injection
-* ------------------------------------------------------------------------------
 op
 let vref_op = v(load)
 echo "vref_op_v = $&vref_op"
+
+* ------------------------------------------------------------------------------
+* Core loop, voltage then current injection
+* ------------------------------------------------------------------------------
+* Each run drives one probe only. The other loop's probe stays a short and an
+* open, so that loop is closed and its source adds nothing to the reading.
 alter vpc acmag=1
-alter vpb acmag=1
 ac dec 20 10 100meg
 alter vpc acmag=0
-alter vpb acmag=0
 alter iic acmag=1
+ac dec 20 10 100meg
+alter iic acmag=0
+
+* ------------------------------------------------------------------------------
+* Buffer loop, voltage then current injection
+* ------------------------------------------------------------------------------
+alter vpb acmag=1
+ac dec 20 10 100meg
+alter vpb acmag=0
 alter iib acmag=1
 ac dec 20 10 100meg
+alter iib acmag=0
 
 * ------------------------------------------------------------------------------
 * Loop gains
 * ------------------------------------------------------------------------------
 let tvc = -ac1.v(voc)/ac1.v(vo)
-let tic = (1-vpc#branch)/vpc#branch
+let tic = (1-ac2.vpc#branch)/ac2.vpc#branch
 let tcore = (tvc*tic-1)/(tvc+tic+2)
-let tvb = -ac1.v(vrefc)/ac1.v(vref)
-let tib = (1-vpb#branch)/vpb#branch
+let tvb = -ac3.v(vrefc)/ac3.v(vref)
+let tib = (1-ac4.vpb#branch)/ac4.vpb#branch
 let tbuf = (tvb*tib-1)/(tvb+tib+2)
 let core_db = db(tcore)
 let core_ph = 180+cph(tcore)*180/pi

@@ -25,6 +25,9 @@ ch52 hot52 0 2f
 
 .control
 set num_threads=1
+* Gmin and source stepping fail on this macro, and the default 10 us
+* transient fallback ends before CORE_OK and the VTAP filter have settled.
+optran 1 1 1 100n 100u 0
 save load vref xdut.vo
 
 * ------------------------------------------------------------------------------

@@ -64,8 +64,8 @@ FILTER_UNITS_W = 0.35
 FILTER_L = 251          # two of these make 500 kOhm
 FILTER_CAP_PF = 10.0
 FEEDFORWARD_PF = 1.0    # across the level string, keeps VFB low-impedance at 1 MHz
-SELECT_L = 600          # member select low-pass, about 600 kOhm
-SELECT_PF = 1.0         # with the resistor, about 0.6 us, the core loop's response
+SELECT_L = 1300         # member select low-pass, about 1.3 MOhm
+SELECT_PF = 1.0         # with the resistor, about 1.3 us, the core loop's response
 
 
 class Netlist:
@@ -196,7 +196,7 @@ def strings():
     net.string("VO", "mb_g0t", MEMBER_TOP, "mb_top")
     body.append("")
     body.append("* Member tree, member 3 leaves repeat member 2. Its select lines turn")
-    body.append("* over in about 0.6 us, as VO does through the core loop when the PTAT")
+    body.append("* over in about 1.3 us, as VO does through the core loop when the PTAT")
     body.append("* tap changes, so the two halves of a handover reach the filter together.")
     leaves = groups[0] + groups[1] + groups[2] + groups[2]
     net.tree("member", leaves, pins("F", 5)[::-1], "VMT", slow=True)

@@ -18,8 +18,8 @@ CONFIG = os.path.join(FOLDER, "review.toml")
 # sigma 1.09 mV over 64 samples at tt (schematic).
 OFFSET_MV = 3.3
 
-WHOLE_CELLS = '["bgr_core", "bgr_strings", "bgr_amp", "bgr_cmp", "bgr_startup", "bgr_ctrl"]'
-TRIM_CELLS = '["bgr_core", "bgr_strings", "bgr_amp", "bgr_cmp", "bgr_startup"]'
+WHOLE_CELLS = '["bgr_core", "bgr_strings", "bgr_amp", "bgr_coreamp", "bgr_cmp", "bgr_startup", "bgr_ctrl"]'
+TRIM_CELLS = '["bgr_core", "bgr_strings", "bgr_amp", "bgr_coreamp", "bgr_cmp", "bgr_startup"]'
 
 BENCHES = {
     "review_offset_plus":  ("offset %g" % OFFSET_MV, WHOLE_CELLS),
