@@ -62,7 +62,7 @@ LEVEL_TH52 = 655
 # ------------------------------------------------------------------------------
 FILTER_UNITS_W = 0.35
 FILTER_L = 251          # two of these make 500 kOhm
-FILTER_CAP_PF = 10.0
+FILTER_CAP_PF = 5.0
 FEEDFORWARD_PF = 1.0    # across the level string, keeps VFB low-impedance at 1 MHz
 SELECT_L = 1300         # member select low-pass, about 1.3 MOhm
 SELECT_PF = 1.0         # with the resistor, about 1.3 us, the core loop's response

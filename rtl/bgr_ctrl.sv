@@ -28,24 +28,36 @@ module bgr_ctrl (
     // Reset and acquisition
     // ---------------------------------------------------------------------------
 
-    logic arst_n;
-    logic started;
-    logic run;
+    logic       arst_n;
+    logic       started;
+    logic       run;
+    logic [1:0] hot_acquire;
+    logic       acquire_valid;
 
     assign arst_n = en & core_ok;
 
-    // The member register drives the trees from the first edge after release
-    // (started) and loads the comparators on the first two edges. Debounce
-    // takes over at the third edge (run). The acquisition sample is taken on
-    // the falling edge before each load, which leaves half a period for a
-    // metastable flip-flop to resolve and still ends acquisition at the
-    // second edge, within the start-up time.
+    // The acquisition sample is taken on the falling edge, which leaves half
+    // a period for a metastable flip-flop to resolve. Only samples taken
+    // after release count, because VREF and with it the thresholds are not up
+    // before core_ok.
+    always_ff @(negedge clk or negedge arst_n)
+        if (!arst_n) begin
+            hot_acquire   <= 2'b00;
+            acquire_valid <= 1'b0;
+        end else begin
+            hot_acquire   <= {hot52, hot17};
+            acquire_valid <= 1'b1;
+        end
+
+    // The member register drives the trees from the first rising edge with a
+    // valid sample (started) and loads the samples of the first two such
+    // edges. Debounce takes over at the third (run).
     always_ff @(posedge clk or negedge arst_n)
         if (!arst_n) begin
             started <= 1'b0;
             run     <= 1'b0;
         end else begin
-            started <= 1'b1;
+            started <= started | acquire_valid;
             run     <= started;
         end
 
@@ -55,14 +67,8 @@ module bgr_ctrl (
 
     logic [1:0] hot_meta, hot_sync;
     logic [1:0] force_meta, force_sync, force_last, force_code;
-    logic [1:0] hot_acquire;
     logic       meta_valid, sync_valid;
     logic [1:0] blank;
-
-    // runs while core_ok is low, so the first load is a settled sample
-    always_ff @(negedge clk or negedge en)
-        if (!en) hot_acquire <= 2'b00;
-        else     hot_acquire <= {hot52, hot17};
 
     always_ff @(posedge clk or negedge arst_n)
         if (!arst_n) begin
@@ -105,7 +111,7 @@ module bgr_ctrl (
         candidate_next = candidate;
         count_next     = 2'd0;
         if (!run)
-            member_next = decode(hot_acquire);
+            member_next = acquire_valid ? decode(hot_acquire) : member_q;
         else if (force_code != 2'b00)
             member_next = force_code - 2'd1;
         else if (!sync_valid || want == member_q)

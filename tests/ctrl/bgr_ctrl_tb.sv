@@ -396,6 +396,24 @@ module bgr_ctrl_tb;
         edges(1);
         check(member == 2'd2, "acquisition: the second load takes it");
 
+        // Samples taken before release do not count: released between a
+        // falling and a rising edge, the register waits for the next sample.
+        core_ok = 0;
+        set_hot(1, 1);
+        edges(2);
+        @(negedge clk);
+        #(PERIOD / 4);
+        core_ok = 1;
+        set_hot(0, 1);
+        @(posedge clk);
+        settle();
+        check(member == 2'd1, "acquisition: no load without a sample taken after release");
+        set_hot(1, 1);
+        check(member == 2'd2, "acquisition: raw decode until the first valid sample");
+        edges(1);
+        set_hot(0, 0);
+        check(member == 2'd2, "acquisition: first load takes the sample after release");
+
         // every settled output in the running phases
         check(watched > 20, $sformatf("monitor: saw %0d output changes", watched));
         check(violated == 0, $sformatf("monitor: %0d settled outputs outside the allowed set",
