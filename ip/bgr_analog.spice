@@ -9,7 +9,7 @@
 * Core and strings
 * ------------------------------------------------------------------------------
 xcore   VDD VSS VO SA SB VA P4 P3 P2 P1 P0 bgr_core
-xstr    VDD VSS VO SENSE VTAP VFB VTH17 VTH52
+xstr    VDD VSS VO SENSE BUFEN VTAP VFB VTH17 VTH52
 +       L6 L5 L4 L3 L2 L1 L0 F4 F3 F2 F1 F0 bgr_strings
 
 * ------------------------------------------------------------------------------

@@ -208,6 +208,12 @@ def strings():
     side = math.sqrt(FILTER_CAP_PF * 500)
     body.append("xcf VTAP VSS sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f" % (side, side))
     body.append("")
+    body.append("* VTAP is held at VSS until the buffer is enabled, so that it then rises")
+    body.append("* through the filter and the buffer follows it without slewing.")
+    net.inverter("BUFEN", "bufen_b")
+    body.append("xmclamp VTAP bufen_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 "
+                "ad=0.29 as=0.29 pd=2.58 ps=2.58")
+    body.append("")
     body.append("")
     body.append("* Level string on SENSE with the threshold taps")
     net.unit_w = UNIT_W
@@ -222,7 +228,7 @@ def strings():
     side = math.sqrt(FEEDFORWARD_PF * 500)
     body.append("xcff SENSE VFB sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f" % (side, side))
 
-    ports = (["VDD", "VSS", "VO", "SENSE", "VTAP", "VFB", "VTH17", "VTH52"]
+    ports = (["VDD", "VSS", "VO", "SENSE", "BUFEN", "VTAP", "VFB", "VTH17", "VTH52"]
              + pins("L", 7) + pins("F", 5))
     return "bgr_strings", "member and level strings, trees and VTAP filter", ports, body
 
