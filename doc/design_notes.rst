@@ -246,8 +246,8 @@ of several hundred kOhm, and the wells of the tree's pfets couple VDD into
 it. A 1 pF MIM from SENSE to VFB holds VFB at high frequency and gave
 24.5 dB (2 pF gave no more, so the buffer's output stage sets what is left).
 
-19 A latched enable on the buffer broke the operating point
-===========================================================
+19 Buffer enable
+================
 
 The buffer was first enabled by CORE_OK, so that VREF stays low until the
 core loop runs. The trimmed sweeps then failed: every point needed a
@@ -257,8 +257,11 @@ problem has a second branch that gmin and source stepping do not leave. The
 same deck with the buffer on EN converged with dynamic gmin stepping in a
 quarter of the time. The buffer is now enabled by BUFEN, the AND of the VDD
 and VO detectors behind CORE_OK but without its latch, which converged as
-well. An operating point at LEVEL 0 in the psrr bench had fallen back to a
-transient one in the same way.
+well. A buffer enabled while VTAP is already up slews and overshoots: 8.4%
+with BUFEN delayed until VO had settled, and 2.9 to 3.5% at the three corners
+with the 5 pF filter (whole bench, extracted core). VTAP is therefore held at
+VSS until BUFEN rises, and then rises through the filter, so the buffer
+follows it without slewing.
 
 20 Trips with the comparator state carried
 ==========================================
@@ -313,3 +316,40 @@ behind the point Icarus had reached. The model card now sets an output delay
 of 100 ns, the largest step of the benches, so an output never cuts a step.
 The delay is 0.3% of the clock period, and the controller bench still
 matches the RTL at every edge (ff_hot).
+
+24 Supply rejection at 1 kHz set by the compensation
+====================================================
+
+psrr_1k read 44.6 to 47.9 dB at the corners, although the core amplifier
+was budgeted for 70 dB. The compensation capacitor returned into the source
+of the load cascode, which follows VDD below the cascode-gate filter, so VDD
+ripple drove a current through it into the high-impedance node, and VO/VDD
+rose as f over the crossover frequency whatever the loop gain (amplifier
+and psrr benches, schematic). The core amplifier (bgr_coreamp) now returns its
+1 pF into the source of an input cascode, which is referred to VSS, and its DC
+loop gain rose from 39 to 59 to 64 dB. psrr_1k then read 59 to 69 dB over the
+three corners and LEVEL 0, 64 and 127, and the core loop kept 55.6 degrees at
+ss_cold (loop bench, extracted core). With 0.45 pF the core loop had
+41 degrees at ss_cold. The buffer keeps the first amplifier: the same change
+there made it ring for about 10 us after a short EN low pulse (11% overshoot
+at ss_cold, enstart bench), and its own 1 kHz term is 60 dB down, because it
+crosses over near 1 MHz.
+
+25 Loop gain with both probes in place
+======================================
+
+The loop bench inserted the Tian probes of both loops at once, so each loop
+was measured with the other open at its probe. It printed 56.7 degrees for
+the buffer at ff_hot, where the buffer broken alone had 48.8 degrees. Each
+loop is now broken in its own pair of ac runs, voltage and current injection,
+with the other loop's probe closed.
+
+26 CORE_OK glitch during the supply ramp (open)
+===============================================
+
+In a start-up at 54 C (tt, hunt bench, extracted core) CORE_OK rose at
+9.05 us, fell 18 ns later and rose again at 9.12 us, while VDD was still
+ramping. No clock edge falls in between, so the controller only leaves reset
+twice. The benches take the last rise and print the number of rises. The
+latch's reset inputs (the bias start-up and the VDD detector) are the likely
+cause, and are not yet examined.

@@ -106,9 +106,9 @@ xcboff cb EN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 xcxoff x  enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* Kick, about 4 uA into VO while vh is low
+* Kick, about 8 uA into VO while vh is low
 * ------------------------------------------------------------------------------
-xkp   kd  vp  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight mirror units
+xkp   kd  vp  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ sixteen mirror units, twice the member string's 3.6 uA
 xks   VO  kg  kd  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ switch
 
 * kg = NAND(EN, vhb)
@@ -155,13 +155,23 @@ xcqb  VDD qb  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.
 * ------------------------------------------------------------------------------
 * Buffer enable, VDD and VO up
 * ------------------------------------------------------------------------------
-* BUFEN = NOR(vhb, vsb) takes the two detector levels behind CORE_OK but not its
-* latch. A latched enable on the buffer gave the operating point a second
-* branch, and every DC point fell back to a transient operating point.
-xbep1 bem   vhb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbep2 BUFEN vsb bem VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xben1 BUFEN vhb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xben2 BUFEN vsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* BUFEN takes the two detector levels behind CORE_OK but not its latch,
+* because a latched enable on the buffer gave the operating point a second
+* branch. It rises about 5 us after both detectors, once VO's start-up
+* overshoot has passed, and falls at once.
+xbep1 bem    vhb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbep2 ben    vsb bem VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xben1 ben    vhb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xben2 ben    vsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbenb benb   ben VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbenc benb   ben VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbrd  ben    bend VSS sky130_fd_pr__res_high_po w=0.35 l=700                                    $ about 0.7 MOhm
+xbcd  bend   VSS sky130_fd_pr__cap_mim_m3_1 w=70.71 l=70.71                                     $ 10 pF, 5 us to the inverter
+xbdis bend   benb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall
+xbd1p bendb  bend VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbd1n bendb  bend VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbd2p BUFEN  bendb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbd2n BUFEN  bendb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * CORE_OK output
