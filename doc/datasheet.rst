@@ -11,11 +11,12 @@ regulates its output node VO near 1.23 V. Its PTAT weight is set by a tap on a
 string of unit res_high_po resistors in branch B, chosen by a transmission-gate
 tree, so the switches carry no DC current. Three tap groups, eight taps apart,
 form three members of the reference with inflection points near 0, 35 and
-70 C. A level tap on a string across VO, filtered by 500 kOhm and 3.2 pF, feeds
-the Kelvin buffer, whose feedback divider on SENSE holds one tap group for
-each member. The gain of each group makes the members meet at the trigger
-temperatures. Two comparators watch VBE of Q1 against taps of the same divider
-and hand over between members near 17 and 52 C.
+70 C. A member string on VO holds one group of eight taps for each member,
+whose gains make the members meet at the trigger temperatures. Its tap passes
+500 kOhm and 5 pF to VTAP, so both halves of a member change pass one filter.
+The Kelvin buffer closes its loop through a level string on SENSE, whose tap
+sets LEVEL and whose fixed taps give the two comparator thresholds. The
+comparators watch VBE of Q1 and hand over between members near 17 and 52 C.
 
 2 Ports
 =======
@@ -45,22 +46,26 @@ MEMBER[1:0]    out     Active member, 0 to 2
 --------------------
 
 The controller forms the PTAT tree code as 8 times the member plus SLOPE, and
-the feedback tree code as the member followed by that member's STEP code.
+the member tree code as the member followed by that member's STEP code.
 One member register drives both trees and MEMBER, so exactly one member is
-active. While EN or CORE_OK is low and until the third clock edge after both
-are high, the member follows the thermometer decode of the two comparators
-without a clock (00 is member 0, 01 and 10 are member 1, 11 is member 2).
-Afterwards the comparators pass a two-stage synchroniser and the member
-changes after four equal samples (125 us). FORCE passes two flip-flops and
+active. While EN or CORE_OK is low the member follows the thermometer decode
+of the two comparators without a clock (00 is member 0, 01 and 10 are
+member 1, 11 is member 2). After release the register samples the
+comparators on falling clock edges and loads them at the first two rising
+edges that have a sample. Afterwards the comparators pass a two-stage
+synchroniser, the member changes after four equal samples (125 us), and the
+two samples after every change are ignored. FORCE passes two flip-flops and
 takes effect once two samples agree.
 
 3.2 Start-up
 ------------
 
 The bias generator is a beta multiplier with its own start-up. A kick current
-raises VO out of the core's zero-current state and is released below 1.0 V.
-CORE_OK is latched once VO is above about 1.0 V and the core amplifier's
-inputs have crossed, so it does not depend on the die's final VO.
+of about 8 uA raises VO out of the core's zero-current state and is released
+near 1.0 V. CORE_OK is latched once VO is above about 1.0 V and the core
+amplifier's inputs have crossed. The buffer is enabled about 5 us after the
+VDD and VO detectors, and VTAP is held at VSS until then, so VREF rises
+through the VTAP filter without overshoot.
 
 3.3 Production trim
 -------------------

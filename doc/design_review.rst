@@ -28,17 +28,19 @@ named in the table are described in section 3.
        buffer's (0.97), so at a handover the VO step arrives late and VREF
        dips by about 10 mV.
      - serious
-     - Compensate the core instance separately and match the paths. The core
-       loop now crosses over near 240 kHz, and both halves of a handover pass
-       the VTAP filter (DR-12).
+     - Compensate the core instance separately and match the paths. Both
+       halves of a handover pass the VTAP filter (DR-12), and the member
+       tree's select lines turn over in about 1.3 us, as VO does through the
+       core loop.
      - whole bench, handover_mv at each forced handover. loop bench, both
        crossovers.
    * - DR-2
      - Plain Miller output stages pass VDD to the output above the dominant
        pole, about 12 dB at 1 MHz.
      - serious
-     - Cascode (indirect) Miller compensation in both amplifiers, and a fixed
-       500 kOhm with 8 pF ahead of VTAP.
+     - Cascode (indirect) Miller compensation in both amplifiers, returned
+       into an input cascode in the core amplifier, a fixed 500 kOhm with
+       5 pF ahead of VTAP, and 1 pF from SENSE to VFB.
      - psrr bench, VREF and VO against VDD at 1 kHz and 1 MHz.
    * - DR-3
      - Thresholds taken from VO move 7 mV at a handover and carry the core
@@ -75,14 +77,17 @@ named in the table are described in section 3.
      - A member locked in before VO settles, or member 3 during a clockless
        acquisition.
      - serious
-     - Acquisition until the third clock edge after CORE_OK, so the member
-       register takes a comparator sample at least one clock period after
-       CORE_OK. Thermometer decode of the comparators.
+     - The member register loads comparator samples taken on falling edges
+       after CORE_OK, at the first two rising edges that have one, so each
+       sample has half a period to resolve. Thermometer decode of the
+       comparators. The buffer, and with it VREF and the thresholds, starts
+       5 us after the VDD and VO detectors.
      - controller testbench (every bit order). whole bench, member_ok.
        Clock-skew run (section 3.3, ff_hot, extracted core): member_ok 1
        with the first edge 41.7, 49.7 and 99.4 ns after CORE_OK, but member 0
        is driven for 61 us during acquisition and VREF is 0.48% low at
-       70 us. Open (section 3.4).
+       70 us (run on the earlier acquisition, section 3.4). Fixed in the
+       controller; the run is to be repeated.
    * - DR-8
      - FORCE sampled without a synchroniser shows a third member when both
        bits change.
@@ -106,25 +111,26 @@ named in the table are described in section 3.
        outside the 9 to 10.5 mV detector window. VO parks and CORE_OK never
        rises.
      - serious
-     - The core output stage waits only for the bias. BUFEN enables the
-       buffer once the VDD and VO detectors are high.
+     - The core output stage is not held. BUFEN enables the buffer 5 us
+       after the VDD and VO detectors are high, without CORE_OK's latch, and
+       VTAP is held at VSS until then.
      - whole, slowramp and enstart benches at every corner, core_ok_us.
        Offset runs (section 3.1, extracted core): with the core amplifier
        offset at plus and minus 3 sigma (3.3 mV) CORE_OK rises at 9.34 us at
        tt, 11.32 us at ss_cold and 7.79 to 7.84 us at ff_hot, the right
-       member is acquired and member_ok is 1. At ff_hot VREF is 0.33 to
-       0.37% low at 70 us (DR-7, section 3.4).
+       member is acquired and member_ok is 1. At ff_hot VREF was 0.33 to
+       0.37% low at 70 us on the earlier acquisition (DR-7, section 3.4).
    * - DR-12
      - The handover dip moves the thresholds by 5 to 12 C against 2 C of
        hysteresis, so a start-up near 19 or 54 C hunts between members.
      - serious
      - The member tree sits on a member string on VO ahead of the 500 kOhm
-       and 8 pF VTAP filter, and the SENSE divider keeps one ratio. The
+       and 5 pF VTAP filter, and the SENSE divider keeps one ratio. The
        member register drives the trees from the first clock edge with
        CORE_OK high, and comparator samples are ignored for two clock
        periods after a member change.
-     - whole bench, handover_mv at each corner. The start-up bench at 19 C
-       and 54 C is open.
+     - whole bench, handover row (1 mV) at each corner. hunt bench at 19 C
+       and 54 C at each corner, row startup_hunt.
    * - DR-13
      - Trip search by temperature bisection needs about 24 extra runs a
        seed and exceeds the CPU budget.
@@ -133,8 +139,8 @@ named in the table are described in section 3.
        trigger, with the comparator state carried, and converted to
        temperature through the sweep's VA and threshold curves.
      - trim bench, trip_hot17_rise_c, trip_hot17_fall_c, trip_hot52_rise_c,
-       trip_hot52_fall_c and both hystereses. The clean-clone CI time is
-       open.
+       trip_hot52_fall_c and both hystereses. The clean-clone CI time is in
+       the README.
    * - DR-14
      - A planted fault smaller than a row's window (Q1 moved out of the
        centre, a threshold tap one unit off) turns no row from pass to fail.
@@ -142,7 +148,10 @@ named in the table are described in section 3.
      - Plant larger slips: the two threshold taps exchanged, caught by a
        row on the fitted trips, and a shorted R3 unit, caught by the
        core-alone row.
-     - Open: the fault entries and the fitted-trip row are not built.
+     - fault_layout (shorted R3 segment) is caught by core_vo in
+       signoff/bgr_core.toml, fault_circuit (SA and SB exchanged) by
+       psrr_vref_op. The threshold-tap fault and its fitted-trip row need the
+       model and are not built.
    * - DR-15
      - A step is the difference of two predicted curves, so 0.15 mV a curve
        allows 0.30 mV of step error, and the step total reaches 0.41 to
@@ -151,8 +160,9 @@ named in the table are described in section 3.
      - The predicted step at each trigger is held within 0.10 mV and the
        composite curve within 0.15 mV, with one set of routine constants
        for every corner.
-     - trim bench, predict_step_mv and predict_curve_mv for every seed.
-       The corner fit of the curvature constants is open.
+     - trim bench, rows predict_step and predict_curve for every seed. The
+       routine reads SLOPE off the tap family and uses one minimax curvature
+       set; predict_curve stays open at ff_hot (design note 11).
    * - DR-16
      - ptat_sel = 8 member + SLOPE already uses all 32 taps, so a wider
        SLOPE step wraps member 2 to tap 0 unless the section and tree grow.
@@ -208,7 +218,7 @@ was checked against the circuit as built.
      - The level tap's own resistance sets the VTAP filter, and falls at high
        LEVEL codes.
      - moderate
-     - A fixed 500 kOhm sits between the member tree and the 8 pF MIM.
+     - A fixed 500 kOhm sits between the member tree and the 5 pF MIM.
      - psrr bench at LEVEL 0, 64 and 127.
    * - R2-3
      - Start-up overshoot is judged only on the 10 us ramp.
@@ -469,33 +479,25 @@ after CORE_OK logged none.
 3.4 Failures found
 ------------------
 
-The runs found one design failure and two faults of the whole bench. The
-design failure is open, and the startup and main rows stay on the pending
-list until it is fixed and the runs are repeated.
+The runs of this section were made on the revision before the acquisition
+and start-up changes below, and are to be repeated with ``make review-runs``.
+They found one design failure and two faults of the whole bench.
 
-Stale member during acquisition (DR-7). CORE_OK rises during the VDD ramp
-(7.82 us at ff_hot, 9.34 us at tt), before VREF and the comparator thresholds
-that are fractions of it are up. The member register loads the first-stage
-comparator sample at each of the first three edges after CORE_OK, so the
-first load takes a sample from before the release and the second load the
-sample of the first edge, and both read member 0. At ff_hot member 0 is
-driven for 61 us and VREF is 0.33 to 0.48% low at 70 us in every ff_hot
-run, with or without core offset. The fix is to release the
-controller only once VREF is up as well (a level detector on SENSE next to
-the VDD and VO detectors), and to load the raw decode, which the trees already
-follow, at the first edge.
+Stale member during acquisition (DR-7). CORE_OK rose during the VDD ramp
+(7.82 us at ff_hot, 9.34 us at tt), before VREF and the comparator
+thresholds were up, and the member register loaded samples from the
+rising-edge synchroniser that read member 0. At ff_hot member 0 was driven
+for 61 us and VREF was 0.33 to 0.48% low at 70 us. The register now loads
+samples taken on falling edges after CORE_OK, at the first two rising edges
+that have one, and the whole bench at ff_hot then read 0.0000% at 70 us and
+the right member (design note 21).
 
 FORCE windows of the whole bench. A FORCE code reaches the member register at
 the fifth clock edge after it changes, up to 153 us later, while the whole
-bench changes FORCE after 140 us and checks each member 2 us before the next
-change. The check passes only for clock phases that put the fifth edge early
-enough. With the first edge near CORE_OK at ff_hot, member 0 arrives at
-282.5 us, after the second FORCE change at 270 us. The review bench checks
-each code from its fifth edge. The first FORCE window of the whole bench must
-grow to at least 155 us.
+bench changed FORCE after 140 us. Its FORCE changes are now 170 us apart.
 
-Time reversals in the whole bench. When ngspice rejects a step after Icarus
-has advanced, the d_cosim shim logs an error line, and the whole bench then
-voids the run. The +3.3 mV run at tt logged two such lines near CORE_OK. The
-review bench accepts them and prints their count and size. The whole bench
-needs the same rule, or a step limit that avoids them.
+Time reversals in the whole bench. When ngspice abandons a step after Icarus
+has advanced, the d_cosim shim logs an error and the run stops. The
+controller model now has an output delay of 100 ns, the benches' largest
+step, so an output never cuts a step (design note 23). The review bench still
+accepts and counts such lines.

@@ -5,21 +5,21 @@ and sensor bias of a wearable patch chip. It runs from the chip's 1.62 to 1.98 V
 logic supply and drives 20 pF of MIM at its load through a Kelvin sense line.
 A first-order Kuijk core is bent into three members whose inflection points lie
 near 0, 35 and 70 C. Switched taps on the PTAT resistor ratio set the members,
-two comparators hand over between them near 17 and 52 C, and a per-member gain
-step in the buffer's feedback divider removes the step at each handover. The
-production trim reads all three forced members at 27 C and 70 C and sets a
-slope, a level and a step code for each member.
+two comparators hand over between them near 17 and 52 C, and a member string
+on VO, ahead of the VTAP filter, holds a gain for each member that removes the
+step at each handover. The production trim reads all three forced members at
+27 C and 70 C and sets a slope, a level and a step code for each member.
 
 ```
- VDD ─┬─────────────┬──────────────┬───────────────┬─────────────┐
-  bgr_startup   bgr_amp (core)  bgr_amp (buffer) bgr_cmp x2     bgr_ctrl
-  bias, kick,     │   ▲ SA ▲ SB    │    ▲ VTAP ▲ VFB   ▲ VA ▲ VTH   (kit cells)
-  CORE_OK         ▼   │    │       ▼    │      │       │    │      │
-                 VO ──┴ bgr_core ──┼── level tree ─ 500k ─ 3.2 pF  │
-                   pnp 1:8, R1A R1B R3, PTAT tree   │      │       │
-                                   │                │      │  PTAT, FB selects
- VREF ◄── buffer ── routing ── 20 pF MIM ── 8 pF sense ──► SENSE ─► FB divider
-                                                          (member groups, thresholds)
+ VDD ─┬───────────────┬────────────────┬──────────────────┬────────────┐
+  bgr_startup     bgr_coreamp      bgr_amp (buffer)    bgr_cmp x2     bgr_ctrl
+  bias, kick,      │   ▲ SA ▲ SB     │    ▲ VTAP ▲ VFB    ▲ VA ▲ VTH   (Icarus through
+  CORE_OK, BUFEN   ▼   │    │        ▼    │      │        │    │      d_cosim, kit
+                  VO ──┴ bgr_core    │    │      │        │    │      buffers at pins)
+                   pnp 1:8, R1A R1B R3, PTAT tree (drawn)  │    │        │
+                  VO ── member string + tree ── 500k ── 5 pF = VTAP      │ PTAT, member
+ VREF ◄── buffer ── routing ── 20 pF MIM ── 8 pF sense ──► SENSE        │ selects
+                            level string + tree ── VFB, thresholds ─────┘
 ```
 
 ## 1 Results
@@ -64,17 +64,18 @@ also names every part not built yet.
 
 ## 2 Blocks
 
-The blocks are hand-written SPICE subcircuits in ip/, except bgr_taps, which
-ip/gen_taps.py types out.
+The blocks are hand-written SPICE subcircuits in ip/, except bgr_ptat and
+bgr_strings, which ip/gen_taps.py types out. The table below lists them.
 
 | Block       | Contents |
 |-------------|----------|
-| bgr_core    | 3x3 pnp_05v5 array (Q1 centre, Q2 ring), R1A, R1B, R3, VTAP low-pass; instantiates bgr_taps |
-| bgr_taps    | Unit res_high_po strings (PTAT section, level string, feedback divider with thresholds) and the three switch trees (generated) |
-| bgr_amp     | Two-stage amplifier, nfet_01v8_lvt input pair, cascode Miller compensation; core loop and Kelvin buffer |
-| bgr_cmp     | Continuous-time comparator with about 3.6 mV of hysteresis; 17 C and 52 C triggers |
-| bgr_startup | Bias generator, kick on VO, CORE_OK latch |
-| bgr_ctrl    | Controller in rtl/bgr_ctrl.sv, synthesised to sky130_fd_sc_hd cells at build time |
+| bgr_core    | Drawn (layout/bgr_core.py). 5x5 pnp_05v5 array (Q1 centre, Q2 ring of 8, 16 dummies), R1A, R1B, R3 and the lifts, the PTAT section with its 32-leaf tree and the dummy path (bgr_ptat) |
+| bgr_strings | Member string on VO with its 32-leaf tree and select low-pass, 500 kOhm and 5 pF VTAP filter with its start-up clamp, level string on SENSE with its 128-leaf tree and the two threshold taps |
+| bgr_coreamp | Two-stage core amplifier, nfet_01v8_lvt input pair, compensation returned into an input cascode |
+| bgr_amp     | Two-stage Kelvin buffer, cascode Miller compensation |
+| bgr_cmp     | Continuous-time comparator with about 4 mV (2 C) of hysteresis; 17 C and 52 C triggers |
+| bgr_startup | Bias generator, kick on VO, CORE_OK latch, buffer enable BUFEN |
+| bgr_ctrl    | Controller in rtl/bgr_ctrl.sv, synthesised to sky130_fd_sc_hd and run in Icarus through ngspice d_cosim, behind kit buffer cells on every pin (ip/bgr_ctrl.spice) |
 | bgr_analog  | Every analog block, select buses as ports (parent) |
 | bgr_top     | bgr_analog and the controller (parent) |
 
@@ -83,15 +84,22 @@ The production trim routine is the Python package trim/.
 ## 3 Use
 
 The tools needed are on the machine's PATH: `signoff` (the project's sign-off
-command), ngspice, yosys, Icarus Verilog and python3 with numpy and pytest,
-and the kit under `$PDK_ROOT`.
+command, whose last line SIGNOFF PASS alone means signed off), ngspice with
+its d_cosim code model, yosys, Icarus Verilog, KLayout's Python module and
+python3 with numpy and pytest, and the kit under `$PDK_ROOT`. The make
+targets are listed below.
 
-| Command     | Action |
-|-------------|--------|
-| `make`      | Builds the controller netlist and runs the whole macro at the typical corner (trim, 10 us supply ramp, forced handovers); prints VREF, the member check and the supply current |
-| `make test` | Unit tests, the controller testbench, then `signoff run signoff/bgr.toml`; fails on SIGNOFF FAIL |
+| Command            | Action |
+|--------------------|--------|
+| `make`             | Builds the controller and runs the whole macro at the typical corner |
+| `make layout`      | Draws bgr_core into build/layout/bgr_core.gds |
+| `make test`        | Unit tests, the controller testbench, then `signoff run` on signoff/bgr_core.toml and signoff/bgr.toml; fails on SIGNOFF FAIL |
+| `make crossings`   | Short benches and trim at the four crossings of the ranges (outside CI) |
+| `make spread`      | Trim codes of 30 mismatch seeds at each corner (outside CI) |
+| `make review-runs` | The design-review runs of doc/design_review.rst (outside CI) |
 
-`.ci/run` sets up a Python environment and calls `make test`.
+`.ci/run` installs what it uses, sets up a Python environment and calls
+`make test`.
 
 ## 4 Documents
 
