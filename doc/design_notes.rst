@@ -139,17 +139,25 @@ readings. The minimax set over the three corners, c2 = -0.67 uV/C^2 and
 c3 = -7.0e-10 V/C^3, leaves 0.22 mV at worst (ff_hot) against the 0.15 mV
 that the prediction row holds, so that row stays open.
 
-12 SLOPE saturates on one mismatch seed (open)
-==============================================
+12 SLOPE and STEP ranges against the mismatch spread (open)
+===========================================================
 
-In the sign-off run of this revision (schematic, 8 seeds a corner) seed 7
-needs SLOPE 16 at every corner: at tt the routine predicts a box of 0.48 mV
-there against 0.92 mV at code 15, and refuses the die. Its untrimmed inflection lies
-beyond the 35 C that SLOPE covers on either side. The spread comes from the
-resistor and pnp mismatch in R3 against the sense lift (R3 is the difference
-of two 40 to 62 kOhm resistors) and from the core amplifier offset. Either a
-wider SLOPE range (a longer PTAT section) or larger units in R3 and the sense
-lift is needed.
+In the sign-off run of the previous revision (schematic, 8 seeds a corner)
+seed 7 needed SLOPE 16 at every corner. In the sign-off run of this revision
+(extracted core, 8 seeds at each of the three corners) the routine refuses
+seeds 3 and 6 at every corner, because SLOPE would need 16 and -1, and seed 7,
+because STEP0 would need 8; the 14 trimmed seeds chose SLOPE 2 to 14. The
+untrimmed inflection therefore spreads over more than the 70 C that SLOPE
+covers. The core amplifier offset is the largest term: an offset at its
+inputs adds to the delta VBE across R3 (about 54 mV), so 1 mV moves the PTAT
+weight by about 2%, close to the 2.6% between members, which is eight SLOPE
+codes. The offset Monte Carlo gives a sigma of 1.09 mV (doc/design_review.rst,
+section 3.1), so the spread is about six codes a sigma. A wider SLOPE range
+needs a longer PTAT section and a sixth select bit (the specification fixes a
+4-bit SLOPE pin, so two taps a code), and a smaller spread needs a core
+amplifier input pair of several times the area or chopping. Neither is built
+yet. ``make spread`` prints the codes of 30 seeds at each corner for the
+decision.
 
 13 Step at the trips above 0.4 mV
 =================================
@@ -353,3 +361,37 @@ ramping. No clock edge falls in between, so the controller only leaves reset
 twice. The benches take the last rise and print the number of rises. The
 latch's reset inputs (the bias start-up and the VDD detector) are the likely
 cause, and are not yet examined.
+
+27 Crossings of the ranges
+==========================
+
+``make crossings`` (scripts/crossings.sh) runs psrr, loop, enstart, slowramp
+and trim at two seeds at the four crossings that the three corners do not
+cover: ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, ff at 1.98 V and
+-20 C, and ss at 1.98 V and -20 C. The figures below come from its run on
+this revision (extracted core, the other blocks schematic, seeds 1 and 2).
+
+============================  ===========  ===========  ===========  ===========
+Figure                        ss 1.62 85   ff 1.62 85   ff 1.98 -20  ss 1.98 -20
+============================  ===========  ===========  ===========  ===========
+psrr_1k_db, worst LEVEL       63.3         69.9         68.0         62.4
+psrr_1m_db, worst LEVEL       23.9         20.8         24.9         26.2
+pm_deg, worst loop            65.7         63.6         66.4         68.2
+enstart settle_err_pct        0.0044       0.0001       0.0001       0.0051
+enstart overshoot_pct         0.024        0.039        0.80         0.18
+slowramp settle_err_pct       0.012        0.0044       0.0058       0.016
+slowramp overshoot_pct        0.90         0.35         10.6         16.4
+trim drift_ppm                3.0 to 4.0   7.3 to 9.0   see below    4.2 to 4.9
+trim step_mv, worst           0.23         0.23         see below    0.33
+trim vref27_v                 1.1999 to    1.2001       see below    1.1995
+                              1.2001
+============================  ===========  ===========  ===========  ===========
+
+Two misses were found. The slow-ramp overshoot of note 6 reaches 10.6% and
+16.4% at 1.98 V and -20 C, where VDD passes the region in which the core
+amplifier cannot regulate more slowly than on the 1.62 V ramp; it stays on the
+pending list with that row. At ff, 1.98 V and -20 C one of the two trim runs
+stopped on a singular matrix in the operating point of the member 1 sweep
+(seed 1), so that crossing has no trim figure; the cause is not yet found.
+The prediction rows miss their holds at every crossing (0.09 to 0.67 mV for
+the curve, up to 0.17 mV for the step), as at the corners (note 11).

@@ -26,10 +26,10 @@ run() {
     : > "$out/$name.log"
     for bench in psrr loop enstart slowramp; do
         signoff sim "$out/$name.toml" "$bench" --corner "$corner" "${at[@]}" >> "$out/$name.log" 2>&1 \
-            || echo "$bench failed to run" >> "$out/$name.log"
+            || echo "$bench exited non-zero: a row missed or the run failed" >> "$out/$name.log"
     done
     signoff sim "$out/$name.toml" trim --corner "$corner" "${at[@]}" --samples 2 >> "$out/$name.log" 2>&1 \
-        || echo "trim failed to run" >> "$out/$name.log"
+        || echo "trim exited non-zero: a row missed or the run failed" >> "$out/$name.log"
 }
 
 for line in "${crossings[@]}"; do

@@ -24,43 +24,46 @@ step at each handover. The production trim reads all three forced members at
 
 ## 1 Results
 
-The table gives the figures of `signoff run signoff/bgr.toml` as run by
-`.ci/run` in a clean clone of this revision (SIGNOFF OPEN, 33 minutes on 8
-cores). Every figure comes from schematics with junction areas and estimated
-wire loads; no block is drawn or extracted yet. Mismatch rows cover 8 fixed
-seeds at each corner.
+The table gives the figures of `signoff run signoff/bgr.toml` on this
+revision (SIGNOFF OPEN). bgr_core is its extracted layout (capacitance only)
+wherever it appears; the other blocks are schematics with junction areas and
+estimated wire loads, and the controller's gate netlist runs in Icarus through
+d_cosim. Mismatch rows cover 8 fixed seeds at each corner.
+signoff/bgr_core.toml (DRC, LVS, the core-alone row and the layout fault)
+gives SIGNOFF PASS.
 
 | Row                    | Limit            | Worst figure                            | State   |
 |------------------------|------------------|-----------------------------------------|---------|
-| drift                  | 12 ppm/C         | 14.8 ppm/C (ff_hot), 14.4 ppm/C (tt); seed 7 refused by the trim routine | pending |
-| drift_typical          | 6 ppm/C, stretch | 4.0 to 14.4 ppm/C (tt)                  | stretch |
-| step                   | 0.4 mV           | 0.92 mV (ff_hot)                        | pending |
-| vref27                 | 1.198 to 1.202 V | 1.1997 to 1.2006 V; seed 7 refused      | pending |
-| vref27_untrimmed       | reported         | 1.1863 to 1.2262 V                      | stretch |
-| psrr_1k                | 45 dB            | 44.6 dB (ss_cold)                       | pending |
-| psrr_1m                | 20 dB            | 25.1 dB (ff_hot)                        | met     |
-| amp_pm                 | 50 degrees       | 55.3 degrees (ss_cold, core loop)       | met     |
-| startup                | 0.1%             | 0.12% (ss_cold); ff_hot bench failed    | pending |
-| startup_overshoot      | 1%               | 0.28% (ss_cold); ff_hot bench failed    | pending |
-| startup_slow           | 0.1%             | 0.110% (ss_cold)                        | pending |
-| supply_current         | 60 uA            | 22.7 uA (tt)                            | met     |
-| main_typical           | 1.198 to 1.202 V | 1.2001 V (tt)                           | met     |
-| main                   | 1                | 0 (ss_cold); ff_hot bench failed        | pending |
-| model_agreement        | 0.3 mV           | no model yet                            | pending |
-| ripple                 | reported         | 10 uV (tt)                              | stretch |
-| logic_bench, logic_reset, flow_violations, flow_slack | | not built yet            | pending |
-| startup_slow_overshoot | 1% (own)         | 9.7% (ss_cold)                          | pending |
-| startup_en             | 0.1% (own)       | 0.19% (ss_cold)                         | pending |
-| startup_en_overshoot   | 1% (own)         | 0.26% (ff_hot)                          | met     |
-| psrr_vref_op           | 1.10 to 1.30 V (own) | 1.132 to 1.275 V                    | met     |
+| drift                  | 12 ppm/C         | 3.0 to 9.5 ppm/C on 13 trimmed seeds, 14.1 ppm/C on ff_hot seed 8; seeds 3, 6 and 7 refused by the trim routine at every corner | pending |
+| step                   | 0.4 mV           | 0.30 mV (tt) on the trimmed seeds       | pending |
+| vref27                 | 1.198 to 1.202 V | 1.1994 to 1.2005 V on the trimmed seeds | pending |
+| psrr_1k                | 45 dB            | 59.4 dB (ff_hot)                        | met     |
+| psrr_1m                | 20 dB            | 20.5 dB (ff_hot)                        | met     |
+| amp_pm                 | 50 degrees       | 55.5 degrees (ss_cold, core loop)       | met     |
+| startup                | 0.1%             | 0.0013% (ss_cold)                       | met     |
+| startup_overshoot      | 1%               | 0.57% (ss_cold)                         | met     |
+| startup_slow           | 0.1%             | 0.011% (ss_cold)                        | met     |
+| supply_current         | 60 uA            | 25.8 uA (tt)                            | met     |
+| main_typical           | 1.198 to 1.202 V | 1.1997 V (tt)                           | met     |
+| main                   | 1                | 1 at every corner                       | met     |
+| model_agreement, logic_bench, logic_reset, flow_violations, flow_slack | | not built yet | pending |
+| ripple                 | reported         | 9 uV (tt)                               | stretch |
+| handover (own)         | 1 mV             | 0.40 mV (tt)                            | met     |
+| main_seeded (own)      | 1                | 1 on seeds 1 and 2                      | met     |
+| startup_hunt (own)     | 0 reversals      | 0 at 19 C and 54 C, every corner        | met     |
+| ctrl_sequence (own)    | 0 errors         | 0 in 120 edges, every corner            | met     |
+| predict_curve (own)    | 0.15 mV          | 1.43 mV (ff_hot seed 8)                 | pending |
+| predict_step (own)     | 0.10 mV          | 0.21 mV (tt seed 4)                     | pending |
+| startup_slow_overshoot (own) | 1%         | 15.0% (ss_cold)                         | pending |
+| startup_en (own)       | 0.1%             | 0.0036% (ss_cold)                       | met     |
+| startup_en_overshoot (own) | 1%           | 0.97% (ss_cold)                         | met     |
+| psrr_vref_op (own)     | 1.10 to 1.30 V   | 1.126 to 1.270 V                        | met     |
 
-The whole bench also reports the forced handover transient, 13 to 16 mV at
-tt and ss_cold, and the time CORE_OK rises, 7.9 to 11.3 us after the start of
-the 10 us supply ramp.
-
-Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list, signoff/pending, which
-also names every part not built yet.
+The forced handovers move VREF by the steady step between members at the
+corner temperature (0.47 mV at tt, 4.2 mV at ff_hot) and no more than
+0.40 mV beyond it. Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list,
+signoff/pending, which also names every part not built yet.
 
 ## 2 Blocks
 
