@@ -52,10 +52,7 @@ def interpolate(xs, ys, x, what="curve"):
 # ------------------------------------------------------------------------------
 # Temperature figures
 # ------------------------------------------------------------------------------
-def crossing(xs, ys, level, edge, what="signal"):
-    """Abscissa where ys passes level on the given edge, in sweep order.
-
-    Exactly one such crossing must exist."""
+def _crossings(xs, ys, level, edge, what):
     xs, ys = _series(xs, ys, what)
     if edge not in ("rise", "fall"):
         raise MeasureError("%s: edge must be rise or fall" % what)
@@ -64,6 +61,14 @@ def crossing(xs, ys, level, edge, what="signal"):
         a, b = ys[k] - level, ys[k + 1] - level
         if (edge == "rise" and a < 0 <= b) or (edge == "fall" and a >= 0 > b):
             found.append(xs[k] + (xs[k + 1] - xs[k]) * a / (a - b))
+    return found
+
+
+def crossing(xs, ys, level, edge, what="signal"):
+    """Abscissa where ys passes level on the given edge, in sweep order.
+
+    Exactly one such crossing must exist."""
+    found = _crossings(xs, ys, level, edge, what)
     if len(found) != 1:
         raise MeasureError("%s: %d %s crossings of %g" % (what, len(found), edge, level))
     return found[0]
@@ -72,14 +77,7 @@ def crossing(xs, ys, level, edge, what="signal"):
 def last_crossing(xs, ys, level, edge, what="signal"):
     """Abscissa of the last crossing of level on the given edge; returns it
     and the number of such crossings. At least one must exist."""
-    xs, ys = _series(xs, ys, what)
-    if edge not in ("rise", "fall"):
-        raise MeasureError("%s: edge must be rise or fall" % what)
-    found = []
-    for k in range(len(xs) - 1):
-        a, b = ys[k] - level, ys[k + 1] - level
-        if (edge == "rise" and a < 0 <= b) or (edge == "fall" and a >= 0 > b):
-            found.append(xs[k] + (xs[k + 1] - xs[k]) * a / (a - b))
+    found = _crossings(xs, ys, level, edge, what)
     if not found:
         raise MeasureError("%s: no %s crossing of %g" % (what, edge, level))
     return found[-1], len(found)
