@@ -24,8 +24,9 @@ step at each handover. The production trim reads all three forced members at
 
 ## 1 Results
 
-The table gives the figures of `signoff run signoff/bgr.toml` on this
-revision (SIGNOFF OPEN). bgr_core is its extracted layout (capacitance only)
+The table gives the figures of `signoff run signoff/bgr.toml` as run by
+`.ci/run` in a clean clone of commit af73a2b (SIGNOFF OPEN, 31 minutes on 8
+cores, 232 CPU-minutes). bgr_core is its extracted layout (capacitance only)
 wherever it appears; the other blocks are schematics with junction areas and
 estimated wire loads, and the controller's gate netlist runs in Icarus through
 d_cosim. Mismatch rows cover 8 fixed seeds at each corner.
@@ -49,7 +50,7 @@ gives SIGNOFF PASS.
 | model_agreement, logic_bench, logic_reset, flow_violations, flow_slack | | not built yet | pending |
 | ripple                 | reported         | 9 uV (tt)                               | stretch |
 | handover (own)         | 1 mV             | 0.40 mV (tt)                            | met     |
-| main_seeded (own)      | 1                | 1 on seeds 1 and 2                      | met     |
+| main_seeded (own)      | 1                | 1 on seeds 1 and 2 at every corner      | met     |
 | startup_hunt (own)     | 0 reversals      | 0 at 19 C and 54 C, every corner        | met     |
 | ctrl_sequence (own)    | 0 errors         | 0 in 120 edges, every corner            | met     |
 | predict_curve (own)    | 0.15 mV          | 1.43 mV (ff_hot seed 8)                 | pending |
