@@ -16,7 +16,6 @@ from bgrsim import figure          # noqa: E402
 from trim import routine           # noqa: E402
 
 STOP = 400e-6
-SETTLED = (whole.SETTLED[0], whole.SETTLED[1])
 
 
 def main():
@@ -30,10 +29,11 @@ def main():
     table = bgrsim.read_table(path, whole.NAMES)
     times = table["x"]
 
-    # member once a clock period, from the end of acquisition to the end
     # CORE_OK can glitch once while VDD is still ramping; the last rise counts
     core_ok, rises = measure.last_crossing(times, table["core_ok"], vdd / 2, "rise", "core_ok")
     figure("core_ok_rises", rises)
+
+    # member once a clock period, from the end of acquisition to the end
     members = []
     sample = core_ok + 3 * whole.PERIOD
     while sample < STOP:

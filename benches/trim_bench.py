@@ -91,10 +91,11 @@ def main():
                                    for k, m in enumerate(chosen)) * 1e3)
     for name, lower in BELOW.items():
         at = TRIGGERS[name]
-        pair = routine.predicted_curves(readings, result, [at])
+        index = int(numpy.argmin(numpy.abs(grid - at)))
         simulated_step = (measure.interpolate(*curves[lower + 1], at)
                           - measure.interpolate(*curves[lower], at))
-        figure("predict_step_mv", abs((pair[lower + 1][0] - pair[lower][0]) - simulated_step) * 1e3)
+        predicted_step = predicted[lower + 1][index] - predicted[lower][index]
+        figure("predict_step_mv", abs(predicted_step - simulated_step) * 1e3)
     return 0
 
 

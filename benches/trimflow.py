@@ -110,7 +110,7 @@ TRIP_RAMP = 400e-6      # each direction, s
 TRIP_HOLD = 10e-6
 
 
-def trip_parent(env, name):
+def trip_parent(name):
     """bgr_analog with the VA input of both comparators behind a triangle source."""
     text = open(os.path.join(bgrsim.ROOT, "ip", "bgr_analog.spice")).read()
     text = re.sub(r"^\.subckt\s+bgr_analog\b", ".subckt %s" % name, text, flags=re.M | re.I)
@@ -135,7 +135,7 @@ def trip_runs(env, slope, level, step, centres, stem="trip"):
     tables = {}
     for name, (temp, member, centre) in sorted(centres.items()):
         parent = "bgr_analog_%s" % name
-        text = trip_parent(env, parent)
+        text = trip_parent(parent)
         high, low = centre + TRIP_SPAN, centre - TRIP_SPAN
         ramp = ("pwl(0 {h} {a} {h} {b} {l} {c} {h})"
                 .format(h=high, l=low, a=TRIP_HOLD, b=TRIP_HOLD + TRIP_RAMP, c=TRIP_HOLD + 2 * TRIP_RAMP))
