@@ -109,9 +109,12 @@ spread: rtl layout
 	mkdir -p build/spread
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim scripts/spread.toml codes --corner $$corner --samples 30 \
-	    > build/spread/$$corner.log 2>&1 || exit 1; \
+	    --out build/spread/$$corner > build/spread/$$corner.log 2>&1 || exit 1; \
 	done
 	cat build/spread/*.log
+	for log in build/spread/*/spec/codes/*/command.log; do \
+	  echo "$$log: $$(grep -E '^(refused|slope_code|level_code|step[0-2]_code)( =|:)' $$log | tr '\n' ' ')"; \
+	done
 
 .PHONY: review-runs
 

@@ -24,7 +24,7 @@ vp0 p0 0 {vdd*(pcode-2*floor(pcode/2))}
 * Core, amplifier and start-up
 * ------------------------------------------------------------------------------
 xcore vdd 0 vo sa sb va p4 p3 p2 p1 p0 bgr_core
-xamp  vdd 0 en iba1 sa sb vo bgr_coreamp cc=1 rz=1
+xamp  vdd 0 en iba1 sa sb vo bgr_coreamp cc=3 rz=1
 xsu   vdd 0 en vo sa sb core_ok iba1 iba2 ibc1 ibc2 bufen bgr_startup
 
 * unused bias outputs, about 0.1 V each

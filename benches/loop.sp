@@ -23,7 +23,7 @@ xen  en_a 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 xcore vdd 0 vo sa sb va p4 p3 p2 p1 p0 bgr_core
 xstr vdd 0 vo sense bufen vtap vfb vth17 vth52
 + l6 l5 l4 l3 l2 l1 l0 f4 f3 f2 f1 f0 bgr_strings
-xacore vdd 0 en iba1 sa sb voc bgr_coreamp cc=1 rz=1
+xacore vdd 0 en iba1 sa sb voc bgr_coreamp cc=3 rz=1
 vpc voc vo 0 ac 0
 iic 0 voc 0 ac 0
 xabuf vdd 0 bufen iba2 vtap vfb vrefc bgr_amp cc=2 rz=1 sink=6 cb=12

@@ -19,7 +19,7 @@ vinp inp 0 {vcm}
 * Core amplifier as a follower
 * ------------------------------------------------------------------------------
 * The load draws the 5 uA that the core branches take at VO.
-xamp  vdd 0 en ib inp out out bgr_coreamp cc=1 rz=1
+xamp  vdd 0 en ib inp out out bgr_coreamp cc=3 rz=1
 rload out 0 160k
 cload out 0 1p
 

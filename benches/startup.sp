@@ -24,7 +24,7 @@ venb  enb 0 pwl(0 0 40u 0 40.1u {vdd})
 xsua  sua 0 vdd voa saa sba oka ibaa da2 da3 da4 bea bgr_startup
 xbufa oka 0 0 vdd vdd boa sky130_fd_sc_hd__buf_1
 
-xampa vdd 0 vdd ibaa saa sba voa bgr_coreamp cc=1 rz=1
+xampa vdd 0 vdd ibaa saa sba voa bgr_coreamp cc=3 rz=1
 xda2  da2 da2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xda3  da3 da3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xda4  da4 da4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -52,7 +52,7 @@ cw_voa voa 0 0.5p
 xsub  sub 0 enb vob sab sbb okb ibb1 ibb2 ibb3 ibb4 beb bgr_startup
 xbufb okb 0 0 vdd vdd bob sky130_fd_sc_hd__buf_1
 
-xampb vdd 0 enb ibb1 sab sbb vob bgr_coreamp cc=1 rz=1
+xampb vdd 0 enb ibb1 sab sbb vob bgr_coreamp cc=3 rz=1
 xdb2  ibb2 ibb2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdb3  ibb3 ibb3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdb4  ibb4 ibb4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

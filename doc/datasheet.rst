@@ -6,7 +6,7 @@ BGR1V2 Datasheet
 =============
 
 BGR1V2 is a trimmed 1.200 V bandgap reference macro in SKY130 for a 1.62 to
-1.98 V supply. A Kuijk core of pnp_05v5 devices in a 1:8 common-centroid array
+1.98 V supply. A Kuijk core of pnp_05v5 devices in a 1:24 common-centroid array
 regulates its output node VO near 1.23 V. Its PTAT weight is set by a tap on a
 string of unit res_high_po resistors in branch B, chosen by a transmission-gate
 tree, so the switches carry no DC current. Three tap groups, eight taps apart,
@@ -63,9 +63,11 @@ takes effect once two samples agree.
 The bias generator is a beta multiplier with its own start-up. A kick current
 of about 8 uA raises VO out of the core's zero-current state and is released
 near 1.0 V. CORE_OK is latched once VO is above about 1.0 V and the core
-amplifier's inputs have crossed. The buffer is enabled about 5 us after the
+amplifier's inputs have crossed. The buffer is enabled about 10 us after the
 VDD and VO detectors, and VTAP is held at VSS until then, so VREF rises
-through the VTAP filter without overshoot.
+through the VTAP filter without overshoot. The VDD detector trips near 1.54 V
+at ss_cold, above the supply at which the core loop starts to regulate, so a
+slow supply ramp does not carry the core loop's settling to VREF.
 
 3.3 Production trim
 -------------------
@@ -82,7 +84,8 @@ of range, and any code that saturates.
 =================
 
 The measured figures are in the results table of the README, from the last
-sign-off run on schematics. The design targets are given below.
+clean-clone sign-off run, with bgr_core extracted from its layout and the
+other blocks as schematics. The design targets are given below.
 
 =======================================  ===========  ========================
 Parameter                                Target       Condition

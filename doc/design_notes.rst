@@ -62,20 +62,29 @@ With the default 0.5 uA output sink, the buffer's right cascode had only
 raised to 6 uA with a 12 pF cascode-gate filter for 1 MHz rejection, which
 leaves 56.7 degrees at ff_hot in the clean-clone sign-off run.
 
-6 VO overshoot on supply ramps (open)
-=====================================
+6 VREF overshoot on slow supply ramps
+====================================
 
 The core amplifier drives VO up by itself while VDD is still rising, and VO
 peaks 5.6 to 8.7% above its final value on a 10 us ramp (development deck,
 schematic, all three corners). On the 1 ms ramp at ss_cold VO follows VDD to
-1.34 V while VDD is below about 1.45 V, because the core amplifier cannot
-regulate there (slowramp bench, schematic). The buffer now waits for the VDD
-and VO detectors (note 19), but those trip at about 1.43 V at ss_cold, while
-VO is still swinging, so VREF still overshoots 10.6% on the 1 ms ramp.
-Holding the core amplifier off until the VDD detector trips was also tried:
-VO then starts at 1.43 V, overshoots to 1.44 V and VREF overshoots 12.4%
-(same bench). The remaining route is a buffer enable that waits until the core
-amplifier has headroom, or a core amplifier that regulates down to 1.4 V.
+1.37 V while VDD is below about 1.43 V. Three fixes were tried on the
+slowramp bench (schematic core, ss_cold):
+
+* The buffer waits for the VDD and VO detectors (note 19). Both trip near
+  1.43 V, and VREF still rose 10.6% (15.0% in the clean-clone sign-off run).
+* The core amplifier is held off until the VDD detector trips. VO then
+  starts at 1.43 V and VREF still rose 12.4%.
+* With the inner nodes saved (VO, VTAP, BUFEN and the buffer's first stage),
+  the cause was found to be the core loop itself: when it starts to regulate
+  near 1.43 V, VO rings between 1.12 and 1.33 V with a period of about
+  40 us and settles only near 1.55 V, with the buffer enabled or not. A
+  1.2 MOhm resistor in the VDD detector branch now raises its level to about
+  1.54 V at ss_cold, and the BUFEN delay was doubled to about 10 us. The
+  sign-off run of this revision (extracted core) gives 0.06% at tt, 0.10% at
+  ss_cold and 0.63% at ff_hot on the 1 ms ramp, and the enstart bench at
+  most 0.31%. The VDD detector level lies only about 80 mV below the 1.62 V
+  minimum supply at ss_cold, which costs the operating points of note 29.
 
 7 Member 3 for one gate delay at gate level (open)
 ==================================================
@@ -139,25 +148,62 @@ readings. The minimax set over the three corners, c2 = -0.67 uV/C^2 and
 c3 = -7.0e-10 V/C^3, leaves 0.22 mV at worst (ff_hot) against the 0.15 mV
 that the prediction row holds, so that row stays open.
 
-12 SLOPE and STEP ranges against the mismatch spread (open)
-===========================================================
+After the core changes of note 12, the sign-off run's trimmed member 1 sweeps
+(8 seeds at each corner, extracted core) were fitted again. They give c2 of
+-0.62 to -0.67 uV/C^2 at ss_cold, -0.66 to -0.72 at tt and -0.78 to -0.93 at
+ff_hot, with c3 near -3e-9 V/C^3 and a quartic term at ff_hot only. With the
+earlier set the prediction missed by up to 0.86 mV at ff_hot and 0.17 mV at
+ss_cold. The minimax set over the 21 seeds whose sweeps completed, c2 = -0.80
+uV/C^2 and c3 = -2.0e-9 V/C^3, evaluated at the same codes, leaves 0.46 mV at
+ff_hot and ss_cold and 0.33 mV at tt. It is now the design's set, because it
+also moves the SLOPE choice towards the ff_hot curvature, where the drift is
+closest to its limit. No single set reaches 0.15 mV, since the corners differ
+by about 0.25 uV/C^2, which is 0.3 mV over 35 C, and the six readings do not
+tell the corners apart. The prediction rows stay on the pending list after
+these three attempts.
 
-In the sign-off run of the previous revision (schematic, 8 seeds a corner)
-seed 7 needed SLOPE 16 at every corner. In the sign-off run of this revision
-(extracted core, 8 seeds at each of the three corners) the routine refuses
-seeds 3 and 6 at every corner, because SLOPE would need 16 and -1, and seed 7,
-because STEP0 would need 8; the 14 trimmed seeds chose SLOPE 2 to 14. The
-untrimmed inflection therefore spreads over more than the 70 C that SLOPE
-covers. The core amplifier offset is the largest term: an offset at its
-inputs adds to the delta VBE across R3 (about 54 mV), so 1 mV moves the PTAT
-weight by about 2%, close to the 2.6% between members, which is eight SLOPE
-codes. The offset Monte Carlo gives a sigma of 1.09 mV (doc/design_review.rst,
-section 3.1), so the spread is about six codes a sigma. A wider SLOPE range
-needs a longer PTAT section and a sixth select bit (the specification fixes a
-4-bit SLOPE pin, so two taps a code), and a smaller spread needs a core
-amplifier input pair of several times the area or chopping. Neither is built
-yet. ``make spread`` prints the codes of 30 seeds at each corner for the
-decision.
+12 SLOPE and STEP ranges against the mismatch spread
+====================================================
+
+In the sign-off run of the previous revision (extracted core, 8 seeds at each
+corner) the routine refused seeds 3 and 6 at every corner, because SLOPE
+would need 16 and -1, and seed 7, because STEP0 would need 8. The untrimmed
+inflection spread over more than the 70 C that SLOPE covers. The core
+amplifier offset had been taken as the largest term. An operating-point
+Monte Carlo of the core with its amplifier (30 seeds, tt, schematic, VO at
+27 and 70 C) showed otherwise. The PTAT resistance of the Kuijk core is R3
+less the lift of branch A (62 kOhm less 40 kOhm), so the mismatch of the
+0.69 um segments reaches the PTAT weight almost three times over. The
+member 1 chord spread with a sigma of 25 uV/C, about four SLOPE codes, and
+the offset (sigma 0.86 mV in 40 follower runs) added about three. Three
+changes were made:
+
+* R1A, R1B, the lifts and R3 are 2.85 um wide, so each segment has about
+  sixteen times the area. Chord sigma 13 uV/C.
+* The core amplifier input pair is 32/8 and its loads 32/4, with 3 pF of
+  compensation for the phase margin. Offset sigma 0.44 mV (40 follower runs).
+* Q2 has 24 units, so delta VBE is 82 mV and an offset moves the PTAT weight
+  two thirds as much. Chord sigma 8.9 uV/C. The PTAT section units are
+  5.47 um long (72 Ohm a tap), so that a code still moves the inflection by
+  about 4.4 C, and R3 was set so that the nominal die takes SLOPE 8 at tt.
+
+The larger input pair and the 24:1 array cost phase margin (49.9 degrees at
+ss_cold with 2 pF, extracted core), so the core amplifier now has 3 pF
+(57.6 degrees, loop bench). The core loop is then slower, and the member
+select low-pass (note 15) no longer matched the time VO takes to follow a
+PTAT tap change: the forced handover reached 1.5 to 1.6 mV at ff_hot with
+2 pF and 2.2 mV with 2.5 pF (whole bench, extracted core). With 2 pF on
+each select line against 2.5 pF in the core it was 0.21 mV, so the select
+capacitors now have 2.5 pF (about 3.3 us) for the 3 pF core.
+
+The STEP codes then sat off centre: the nominal die needs STEP0 5 and STEP2 2
+at ff_hot and STEP0 3 and STEP2 4 at ss_cold, because the curvature, and with
+it each member's offset at the triggers, differs between corners. The member
+spacers now have eighth-unit steps, set so that both codes sit near the
+middle of their range over the three corners.
+
+``make spread`` prints the codes of 30 seeds at each corner. Its results are
+in the SLOPE and STEP spread section below.
 
 13 Step at the trips above 0.4 mV
 =================================
@@ -374,24 +420,82 @@ this revision (extracted core, the other blocks schematic, seeds 1 and 2).
 ============================  ===========  ===========  ===========  ===========
 Figure                        ss 1.62 85   ff 1.62 85   ff 1.98 -20  ss 1.98 -20
 ============================  ===========  ===========  ===========  ===========
-psrr_1k_db, worst LEVEL       63.3         69.9         68.0         62.4
-psrr_1m_db, worst LEVEL       23.9         20.8         24.9         26.2
-pm_deg, worst loop            65.7         63.6         66.4         68.2
-enstart settle_err_pct        0.0044       0.0001       0.0001       0.0051
-enstart overshoot_pct         0.024        0.039        0.80         0.18
-slowramp settle_err_pct       0.012        0.0044       0.0058       0.016
-slowramp overshoot_pct        0.90         0.35         10.6         16.4
-trim drift_ppm                3.0 to 4.0   7.3 to 9.0   see below    4.2 to 4.9
-trim step_mv, worst           0.23         0.23         see below    0.33
-trim vref27_v                 1.1999 to    1.2001       see below    1.1995
-                              1.2001
+psrr_1k_db, worst LEVEL       56.8         61.7         61.3         56.5
+psrr_1m_db, worst LEVEL       24.3         21.7         25.2         26.6
+pm_deg, worst loop            66.7         64.7         65.8         67.8
+enstart settle_err_pct        0.020        0.0003       0.0003       0.049
+enstart overshoot_pct         0.024        0.035        0.48         0.15
+slowramp settle_err_pct       0.030        0.016        0.020        0.037
+slowramp overshoot_pct        0.047        0.55         5.3          0.085
+trim drift_ppm                2.1 to 3.2   6.0 to 6.7   7.3          2.8 to 4.1
+trim step_mv, worst           0.12         0.16         0.15         0.13
+trim vref27_v                 1.1995 to    1.2001       1.1999 to    1.1997 to
+                              1.2001                    1.2001       1.2001
 ============================  ===========  ===========  ===========  ===========
 
-Two misses were found. The slow-ramp overshoot of note 6 reaches 10.6% and
-16.4% at 1.98 V and -20 C, where VDD passes the region in which the core
-amplifier cannot regulate more slowly than on the 1.62 V ramp; it stays on the
-pending list with that row. At ff, 1.98 V and -20 C one of the two trim runs
-stopped on a singular matrix in the operating point of the member 1 sweep
-(seed 1), so that crossing has no trim figure; the cause is not yet found.
-The prediction rows miss their holds at every crossing (0.09 to 0.67 mV for
-the curve, up to 0.17 mV for the step), as at the corners (note 11).
+One miss was found. At ff, 1.98 V and -20 C the slow ramp overshoots 5.3%,
+because the VDD detector of note 6 trips at a lower supply at ff than at
+ss_cold, and on the faster 1.98 V ramp the 10 us BUFEN delay covers less of
+the core loop's settling. The ss_cold figure of the previous revision at
+1.98 V and -20 C (16.4%) is met now. The trim runs stop on no operating
+point at any crossing with ``rshunt=1e12`` (note 29); the singular matrix
+that the previous revision met at ff, 1.98 V and -20 C did not recur. The
+prediction rows miss their holds at every crossing (0.20 to 0.48 mV for the
+curve), as at the corners (note 11).
+
+28 SLOPE and STEP spread over 30 seeds
+======================================
+
+``make spread`` reads the insertion readings of 30 mismatch seeds at each
+corner and runs the trim routine on them (extracted core, the other blocks
+schematic, this revision). The table gives the range and the sigma of each
+code. No seed was refused at any corner.
+
+=========  ===========  ===========  ===========  ===========  ============
+Corner     SLOPE        LEVEL        STEP0        STEP2        Refused
+=========  ===========  ===========  ===========  ===========  ============
+tt         5 to 10      56 to 78     2 to 5       2 to 5       0 of 30
+           (1.2)        (5.9)        (0.76)       (0.78)
+ss_cold    3 to 10      55 to 79     1 to 4       3 to 6       0 of 30
+           (1.6)        (6.1)        (0.77)       (0.82)
+ff_hot     7 to 11      53 to 75     3 to 6       0 to 4       0 of 30
+           (1.3)        (5.9)        (0.73)       (0.89)
+=========  ===========  ===========  ===========  ===========  ============
+
+With the wider resistors and the larger input pair but the 8:1 array, the
+same target refused 1 seed of 30 at tt and 3 at ff_hot (SLOPE sigma 3.1 codes
+at ss_cold). The previous revision's sign-off run refused 3 seeds of 8 at
+every corner. The predicted drift of these
+runs is 4.2 to 6.7 ppm/C. STEP2 reaches 0 at ff_hot, so that code has the
+least margin.
+
+29 Operating points that fell back to a transient (open)
+========================================================
+
+In the first sign-off run after note 12 the trimmed sweeps of two seeds
+(tt seed 7 at 75 C, member 2, and ss_cold seed 8 from -20 C, member 1)
+failed dynamic gmin stepping, true gmin stepping and source stepping, and
+ngspice fell back to a transient operating point, which the trim bench
+refuses. The ss_cold run then stopped on a singular matrix at a pnp emitter.
+A single operating point at 75 C with the same seed failed the same way
+under the kit's compatibility mode (ngbehavior=hsa) and converged without it.
+Both decks converged at every point with ``rshunt=1e12``, which ties every
+node to ground through 1 TOhm and draws 1.2 pA at 1.2 V. The option is now
+set for every simulation in the sign-off configurations.
+
+The next sign-off run still lost ss_cold seeds 3 and 8 in the member 0 sweep,
+and the psrr bench's operating point at ss_cold fell back to a transient.
+After the fallback the sweep of seed 3 went on from a wrong state: VREF read
+1.17 V at -10 C and fell by 5 mV/C, with VFB a different fraction of SENSE
+than at -20 C. Nodesets on VO, VREF, VTAP and the CORE_OK latch, more
+iterations (itl1), more gmin or source steps and gear integration did not
+help, and a 1e10 shunt converged to a wrong state, but shortening the new
+resistor of the VDD detector (note 6) did: with 0.9 instead of 1.2 MOhm every
+sweep of both seeds converged. With 1.2 MOhm the detector output of seed 3
+sits at 1.21 V at -20 C and 1.62 V, so the detector is close to its level at
+ss_cold, and the solver has no clear state for it. With 0.9 MOhm the slow ramp
+at ff_hot overshoots 1.40% (slowramp bench, extracted core), because the
+buffer then starts before the core loop settles, so the 1.2 MOhm stays. A
+detector with hysteresis, or a level that does not approach the minimum
+supply, is needed; the drift, step and vref27 rows stay open on those two
+seeds.

@@ -30,7 +30,7 @@ named in the table are described in section 3.
      - serious
      - Compensate the core instance separately and match the paths. Both
        halves of a handover pass the VTAP filter (DR-12), and the member
-       tree's select lines turn over in about 1.3 us, as VO does through the
+       tree's select lines turn over in about 3.3 us, as VO does through the
        core loop.
      - whole bench, handover_mv at each forced handover. loop bench, both
        crossovers.
@@ -81,13 +81,11 @@ named in the table are described in section 3.
        after CORE_OK, at the first two rising edges that have one, so each
        sample has half a period to resolve. Thermometer decode of the
        comparators. The buffer, and with it VREF and the thresholds, starts
-       5 us after the VDD and VO detectors.
+       about 10 us after the VDD and VO detectors.
      - controller testbench (every bit order). whole bench, member_ok.
-       Clock-skew run (section 3.3, ff_hot, extracted core): member_ok 1
-       with the first edge 41.7, 49.7 and 99.4 ns after CORE_OK, but member 0
-       is driven for 61 us during acquisition and VREF is 0.48% low at
-       70 us (run on the earlier acquisition, section 3.4). Fixed in the
-       controller; the run is to be repeated.
+       Clock-skew runs (section 3.3, ff_hot, extracted core, this
+       revision): member 2 acquired and member_ok 1 with the first edge
+       -49.9, 44.1, 50.0 and 99.9 ns from CORE_OK, VREF settled at 70 us.
    * - DR-8
      - FORCE sampled without a synchroniser shows a third member when both
        bits change.
@@ -97,7 +95,7 @@ named in the table are described in section 3.
    * - DR-9
      - A 4 um2 input pair gives 44 mV of VO spread and saturates LEVEL.
      - moderate
-     - Core amplifier input devices of 64 um2 each.
+     - Core amplifier input devices of 256 um2 each (64 um2 at first).
      - trim bench, vref27_untrimmed_v and level_code over the seeds. The
        routine refuses a saturated code.
    * - DR-10
@@ -111,9 +109,9 @@ named in the table are described in section 3.
        outside the 9 to 10.5 mV detector window. VO parks and CORE_OK never
        rises.
      - serious
-     - The core output stage is not held. BUFEN enables the buffer 5 us
-       after the VDD and VO detectors are high, without CORE_OK's latch, and
-       VTAP is held at VSS until then.
+     - The core output stage is not held. BUFEN enables the buffer about
+       10 us after the VDD and VO detectors are high, without CORE_OK's
+       latch, and VTAP is held at VSS until then.
      - whole, slowramp and enstart benches at every corner, core_ok_us.
        Offset runs (section 3.1, extracted core): with the core amplifier
        offset at plus and minus 3 sigma (3.3 mV) CORE_OK rises at 9.34 us at
@@ -167,12 +165,15 @@ named in the table are described in section 3.
      - ptat_sel = 8 member + SLOPE already uses all 32 taps, so a wider
        SLOPE step wraps member 2 to tap 0 unless the section and tree grow.
      - moderate
-     - The SLOPE range is decided from the 30-seed run before the core's
-       device list is frozen, and the mapping is kept in one source that
-       the benches test against the RTL.
-     - controller bench (ctrl_sequence) and the controller testbench
-       against the RTL. The 30-seed run and the longer section are open
-       (one seed in eight needs SLOPE 16).
+     - The 4-bit SLOPE pin and the 32 taps stay. The 30-seed runs showed
+       that resistor mismatch, multiplied by the lift in branch A, and the
+       amplifier offset spread the inflection by about five codes a sigma.
+       Wider core resistors, a larger amplifier input pair and a 24:1 pnp
+       ratio cut the spread, and the mapping is kept in one source that the
+       benches test against the RTL.
+     - ``make spread`` (30 seeds a corner, design note 28), the trim bench
+       at 8 seeds a corner, the controller bench (ctrl_sequence) and the
+       controller testbench against the RTL.
    * - DR-17
      - The whole bench simulates the yosys netlist without a clock tree,
        while the flow builds one and repairs hold.
@@ -244,7 +245,10 @@ writes from signoff/bgr.toml and runs with ``make review-runs`` (outside CI).
 The core is its extracted layout (C only), the other analog blocks are
 schematics, and the controller's gate netlist runs in Icarus through d_cosim.
 Every run is the nominal die, without mismatch. The run folders are under
-build/dev/runs.
+build/dev/runs. The offset and direct-leaf runs of sections 3.1 and 3.2 were
+made on the previous revision of the core (1:8 pnp array, 0.69 um resistors,
+16/4 core amplifier input pair) and were not repeated on this one. The
+clock-edge runs of section 3.3 were repeated on this revision.
 
 3.1 Core amplifier offset
 -------------------------
@@ -258,7 +262,9 @@ amplifier input (SA). The source is a test stimulus of the bench and is not
 part of the product. The trim readings and the whole deck both use the copy,
 so the codes come from the offset die. The table below gives the figures of
 ``make review-runs`` (benches review_offset_plus and review_offset_minus,
-extracted core).
+extracted core) on the previous revision. With the 32/8 input pair of this
+revision the same follower gives a sigma of 0.44 mV over 40 samples, so
+scripts/review_runs.py now applies plus or minus 1.3 mV.
 
 .. list-table::
    :header-rows: 1
@@ -399,89 +405,77 @@ the leakage budget.
 The run first finds CORE_OK from a 20 us run with the whole bench's clock,
 then moves the clock source's delay until the first CLK edge lies the wanted
 time after CORE_OK, each step a 20 us run that repeats the start of the full
-one. CORE_OK rises at 7.82 us at ff_hot, before the end of the 10 us ramp, so
-the edge near CORE_OK is the first clock edge of the run. Every time point
-after CORE_OK is checked for MEMBER, ptat_sel and fb_sel. The table below
-gives the figures of ``make review-runs`` (benches review_skew_early,
-review_skew_0, review_skew_50 and review_skew_100, ff_hot, extracted core).
+one. Every time point after CORE_OK is checked for MEMBER, ptat_sel and
+fb_sel. The table below gives the figures of the four runs at ff_hot
+(benches review_skew_early, review_skew_0, review_skew_50 and
+review_skew_100, extracted core, this revision), started with
+``python3 scripts/review_runs.py --parallel 4 --runs review_skew_0:ff_hot
+review_skew_50:ff_hot review_skew_100:ff_hot review_skew_early:ff_hot``.
 review_skew_early puts the edge 50 ns before CORE_OK.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 12 12 14 14 10 12 14
+   :widths: 16 14 12 12 14 10 12 14
 
    * - Bench
      - Edge after CORE_OK (ns)
      - core_ok_us
-     - Member from the first edge
-     - Member 0 time (us)
+     - Acquired member
+     - Wrong member (us)
      - member_ok
      - VREF at 70 us (V)
      - Error at 70 us (%)
    * - review_skew_early
-     - -49.6
-     - 7.864
-     - 0, 2 at 68.85 us
-     - 30.5
+     - -49.9
+     - 10.30
+     - 2
+     - 0
      - 1
-     - 1.19337
-     - 0.472
+     - 1.19964
+     - 0.00002
    * - review_skew_0
-     - 41.7
-     - 7.815
-     - 0, 2 at 68.90 us
-     - 61.0
+     - 44.1
+     - 10.25
+     - 2
+     - 14.5
      - 1
-     - 1.19330
-     - 0.478
+     - 1.19964
+     - 0.00002
    * - review_skew_50
-     - 49.7
-     - 7.815
-     - 0, 2 at 68.90 us
-     - 61.0
+     - 50.0
+     - 10.25
+     - 2
+     - 14.5
      - 1
-     - 1.19329
-     - 0.479
+     - 1.19964
+     - 0.00002
    * - review_skew_100
-     - 99.4
-     - 7.815
-     - 0, 2 at 68.95 us
-     - 61.0
+     - 99.9
+     - 10.25
+     - 2
+     - 14.4
      - 1
-     - 1.19321
-     - 0.485
+     - 1.19964
+     - 0.00002
 
-The error at 70 us is taken against the mean VREF from 110 to 128 us,
-1.19903 V in all four runs, and fails the 0.1% of the startup row. No select
-disagreed with MEMBER for longer than 20 ns, member 2 was held from the end of
-acquisition to the first FORCE, and every FORCE code took effect at the fifth
-clock edge after it changed, so member_ok is 1. The member is wrong while the
-register drives the trees during acquisition. At the first edge after CORE_OK
-the register loads the comparator sample of an edge before the release, and
-at the second edge the sample of the first edge, both taken while VREF and
-the comparator thresholds are still rising. VREF is 0.90 V at 10 us and
-1.166 V at 20 us, and the comparators read hot at 15.6 us (17 C) and 18.6 us
-(52 C) in review_skew_50. Member 0 is therefore driven for two clock periods, and the
-handover to member 2 at 68.9 us is 1 us before the 70 us sample. With the
-edge 50 ns before CORE_OK that edge is taken in reset, the raw decode moves
-MEMBER to 1 and 2 as the comparators resolve, and the register loads member 0
-for one clock period from 38.3 us. In that run MEMBER passed through 3 for
-less than 20 ns while the raw decode moved from 1 to 2.
-
-The edge could not be placed from 0 to 41 ns after CORE_OK. In the 20 us
-search runs an edge up to about 45 ns before the free CORE_OK time delayed
-CORE_OK to 9 to 50 ns after the edge. The cause of that shift was not
-found. Runs with the edge at or before CORE_OK logged d_cosim time
-reversals of 0.8 to 0.9 ns, when ngspice rejected a step after Icarus had
-advanced (two in the full review_skew_early run). The full runs with the edge
-after CORE_OK logged none.
+In every run member 2, the member for 85 C, was acquired and held until the
+first FORCE, no select disagreed with MEMBER for longer than 20 ns, and every
+FORCE code took effect, so member_ok is 1. With the edge after CORE_OK the
+trees follow the raw comparator decode for 14.4 to 14.5 us after CORE_OK,
+while the comparators resolve, before the register loads the first sample
+taken after the release. With the edge before CORE_OK that edge falls in
+reset and the register loads member 2 directly. VREF is settled at 70 us in
+all four runs, against 0.47 to 0.49% low in the runs of the previous
+revision. As before, the edge could not be placed closer than about 44 ns
+after CORE_OK, because an edge just before the free CORE_OK time delayed
+CORE_OK in the search runs.
 
 3.4 Failures found
 ------------------
 
-The runs of this section were made on the revision before the acquisition
-and start-up changes below, and are to be repeated with ``make review-runs``.
-They found one design failure and two faults of the whole bench.
+The first runs of this section, on the revision before the acquisition and
+start-up changes below, found one design failure and two faults of the whole
+bench. The clock-edge runs of section 3.3 were repeated on this revision.
 
 Stale member during acquisition (DR-7). CORE_OK rose during the VDD ramp
 (7.82 us at ff_hot, 9.34 us at tt), before VREF and the comparator

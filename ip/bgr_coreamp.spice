@@ -6,7 +6,7 @@
 * cascode (nr). sink is the output bias sink in uA, cn the input cascode gate
 * capacitor in pF.
 
-.subckt bgr_coreamp VDD VSS EN IB INP INN OUT cc=1 rz=1 sink=0.5 cn=2
+.subckt bgr_coreamp VDD VSS EN IB INP INN OUT cc=3 rz=1 sink=0.5 cn=2
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -63,9 +63,10 @@ xcnc vcn VSS sky130_fd_pr__cap_mim_m3_1 w={sqrt(cn*500)} l={sqrt(cn*500)}
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
-* input pair, 64 um2 each for offset and long for gain
-xinl nl INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xinr nr INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Input pair, 256 um2 each. Its offset adds to the delta VBE across R3 and
+* moves the inflection by about six SLOPE codes a millivolt.
+xinl nl INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xinr nr INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Input cascodes, long for gain. Their sources carry the compensation, since
 * nr follows the input and not VDD.
@@ -77,9 +78,9 @@ xncr yr vcn nr VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20
 xcasl yl vbc xl xl sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcasr yr vbc xr xr sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* load mirror, 180 kOhm degeneration cuts the load share of the offset
-xldl xl yl sl VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xldr xr yl sr VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* load mirror, 128 um2 each, with 180 kOhm degeneration against its offset share
+xldl xl yl sl VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xldr xr yl sr VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrdl VDD sl VSS sky130_fd_pr__res_high_po w=0.35 l=197.5
 xrdr VDD sr VSS sky130_fd_pr__res_high_po w=0.35 l=197.5
 

@@ -68,13 +68,16 @@ xvhp  vhb vh  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2
 xvhn  vhb vh  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* VDD detector, vs high once VDD is above about 1.25 V at tt
+* VDD detector, vs high once VDD is above about 1.5 V at ss_cold
 * ------------------------------------------------------------------------------
-* The branch conducts only once VDD covers a VSG and a VGS, and its sink caps it
-* at 0.25 uA. Without bias the sink is off, so vs stays low.
+* The branch conducts only once VDD covers a VSG, a VGS and the drop on xsdr,
+* and its sink caps it at 0.25 uA. Without bias the sink is off, so vs stays
+* low. The core loop rings for about 60 us when it starts to regulate (near
+* 1.45 V at ss_cold), so the level sits above that and the buffer never sees it.
 xsdp  sp  sp  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror unit, diode
 xsdn  sp  sp  sn  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode, as xdn
-xsds  sn  vn  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ half of xbn1, 0.25 uA limit
+xsdr  sn  sn2 VSS sky130_fd_pr__res_high_po w=0.35 l=1200                                      $ about 1.2 MOhm
+xsds  sn2 vn  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ half of xbn1, 0.25 uA limit
 xspm  vs  sp  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror unit
 xsref vs  vn  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ about 0.125 uA reference
 xsoff vs  enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -157,16 +160,16 @@ xcqb  VDD qb  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.
 * ------------------------------------------------------------------------------
 * BUFEN takes the two detector levels behind CORE_OK but not its latch,
 * because a latched enable on the buffer gave the operating point a second
-* branch. It rises about 5 us after both detectors, once VO's start-up
-* overshoot has passed, and falls at once.
+* branch. It rises about 10 us after both detectors, once VO has settled
+* after the core loop starts to regulate, and falls at once.
 xbep1 bem    vhb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbep2 ben    vsb bem VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xben1 ben    vhb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xben2 ben    vsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbenb benb   ben VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbenc benb   ben VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbrd  ben    bend VSS sky130_fd_pr__res_high_po w=0.35 l=700                                    $ about 0.7 MOhm
-xbcd  bend   VSS sky130_fd_pr__cap_mim_m3_1 w=70.71 l=70.71                                     $ 10 pF, 5 us to the inverter
+xbrd  ben    bend VSS sky130_fd_pr__res_high_po w=0.35 l=1400                                   $ about 1.4 MOhm
+xbcd  bend   VSS sky130_fd_pr__cap_mim_m3_1 w=70.71 l=70.71                                     $ 10 pF, 10 us to the inverter
 xbdis bend   benb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall
 xbd1p bendb  bend VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbd1n bendb  bend VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

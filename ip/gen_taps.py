@@ -18,6 +18,7 @@ import sys
 # ------------------------------------------------------------------------------
 UNIT_W = 0.69
 UNIT_L = 3.13          # about 2.0 kOhm with both heads
+PTAT_UNIT_L = 5.47     # about 3.0 kOhm, so a tap is the same share of 24:1 delta VBE
 MEMBER_UNIT_W = 2.76   # four units wide, about 500 Ohm, for a low tap impedance
 UNIT_OHM = 2000.0
 
@@ -44,8 +45,8 @@ PTAT_TAPS = 32          # 31-unit string across three quarters of a unit
 # apart, which is the STEP code.
 MEMBER_BOTTOM = 589     # whole units under the member 2 group
 MEMBER_GROUP_TAPS = 8
-MEMBER_SPACER_21 = 12000.0  # ohms between groups 2 and 1 (gain step at 52 C)
-MEMBER_SPACER_10 = 10000.0  # ohms between groups 1 and 0 (gain step at 17 C)
+MEMBER_SPACER_21 = 12750.0  # ohms between groups 2 and 1 (gain step at 52 C)
+MEMBER_SPACER_10 = 11250.0  # ohms between groups 1 and 0 (gain step at 17 C)
 MEMBER_TOP = 71         # whole units above the member 0 group up to VO
 
 # ------------------------------------------------------------------------------
@@ -65,14 +66,15 @@ FILTER_L = 251          # two of these make 500 kOhm
 FILTER_CAP_PF = 5.0
 FEEDFORWARD_PF = 1.0    # across the level string, keeps VFB low-impedance at 1 MHz
 SELECT_L = 1300         # member select low-pass, about 1.3 MOhm
-SELECT_PF = 1.0         # with the resistor, about 1.3 us, the core loop's response
+SELECT_PF = 2.5         # with the resistor, about 3.3 us, the core loop's response
 
 
 class Netlist:
-    def __init__(self, unit_w=UNIT_W):
+    def __init__(self, unit_w=UNIT_W, unit_l=UNIT_L):
         self.lines = []
         self.count = {}
         self.unit_w = unit_w
+        self.unit_l = unit_l
 
     def name(self, prefix):
         self.count[prefix] = self.count.get(prefix, 0) + 1
@@ -80,7 +82,7 @@ class Netlist:
 
     def unit(self, a, b):
         self.lines.append("x%s %s %s VSS sky130_fd_pr__res_high_po w=%g l=%g"
-                          % (self.name("ru"), a, b, self.unit_w, UNIT_L))
+                          % (self.name("ru"), a, b, self.unit_w, self.unit_l))
 
     def string(self, top, bottom, units, stem, named=None):
         """A series string; returns its nodes from the bottom up."""
@@ -91,9 +93,9 @@ class Netlist:
         return nodes
 
     def spacer(self, top, bottom, ohms, stem):
-        """Whole units, then a parallel pair and or quad, to a quarter unit."""
-        whole, quarters = divmod(int(round(ohms / (UNIT_OHM / 4))), 4)
-        groups = {0: [], 1: [4], 2: [2], 3: [2, 4]}[quarters]
+        """Whole units, then a parallel pair, quad and or octet, to an eighth."""
+        whole, eighths = divmod(int(round(ohms / (UNIT_OHM / 8))), 8)
+        groups = [parallel for bit, parallel in ((4, 2), (2, 4), (1, 8)) if eighths & bit]
         stages = [1] * whole + groups
         node = bottom
         for k, parallel in enumerate(stages):
@@ -153,10 +155,10 @@ def pins(stem, width):
 
 
 def ptat():
-    net = Netlist()
+    net = Netlist(UNIT_W, PTAT_UNIT_L)
     body = net.lines
     body.append("* PTAT section, tap 0 at SBT and tap 31 at SBB")
-    body.append("* One unit in parallel with three in series sets 47 ohm a tap.")
+    body.append("* One unit in parallel with three in series sets 72 ohm a tap.")
     net.unit("SBT", "SBB")
     net.string("SBT", "SBB", 3, "pq")
     nodes = net.string("SBT", "SBB", PTAT_TAPS - 1, "pt")[::-1]
@@ -196,7 +198,7 @@ def strings():
     net.string("VO", "mb_g0t", MEMBER_TOP, "mb_top")
     body.append("")
     body.append("* Member tree, member 3 leaves repeat member 2. Its select lines turn")
-    body.append("* over in about 1.3 us, as VO does through the core loop when the PTAT")
+    body.append("* over in about 3.3 us, as VO does through the core loop when the PTAT")
     body.append("* tap changes, so the two halves of a handover reach the filter together.")
     leaves = groups[0] + groups[1] + groups[2] + groups[2]
     net.tree("member", leaves, pins("F", 5)[::-1], "VMT", slow=True)

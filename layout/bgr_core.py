@@ -51,7 +51,7 @@ PORTS = ["VDD", "VSS", "VO", "SA", "SB", "VA", "P4", "P3", "P2", "P1", "P0"]
 # Pitches (um)
 # ------------------------------------------------------------------------------
 PNP_PITCH   = 6.71      # outer taps 0.27 apart, p+ implant filled across
-RES_PITCH   = 1.5
+RES_GAP     = 0.81      # poly to poly between resistor bodies
 RES_HEAD    = 2.3       # poly beyond the body at each end
 CELL_WIDTH  = 2.0       # switch and inverter cells
 STUB_HALF   = 0.14      # metal2 stubs are 0.28 wide
@@ -140,7 +140,7 @@ class Row:
 
 
 # ------------------------------------------------------------------------------
-# PNP array, 5x5 with a dummy ring
+# PNP array, 7x7 with a dummy ring
 # ------------------------------------------------------------------------------
 def draw_pnp_row(layout, devices):
     row = Row(layout, "bgr_core_pnp")
@@ -150,19 +150,19 @@ def draw_pnp_row(layout, devices):
     pnp = layout.create_cell(PNP_NAME)
     pnp.copy_tree(source.cell(PNP_NAME))
     size = 6.7
-    count = 5
+    count = 7
     span = (count - 1) * PNP_PITCH + size
 
     emitter = {}
     for name, (nets, model, _) in devices.items():
         if model == PNP_NAME:
             emitter.setdefault(nets[2], []).append(name)
-    assert len(emitter["VA"]) == 1 and len(emitter["E2"]) == 8
+    assert len(emitter["VA"]) == 1 and len(emitter["E2"]) == 24
 
     # Q1 in the centre, Q2 around it
-    places = {(2, 2): "VA"}
-    for column in range(1, 4):
-        for line in range(1, 4):
+    places = {(3, 3): "VA"}
+    for column in range(1, 6):
+        for line in range(1, 6):
             places.setdefault((column, line), "E2")
 
     for column in range(count):
@@ -181,7 +181,7 @@ def draw_pnp_row(layout, devices):
             if net is None:
                 canvas.box("met1", x0 + 1.2, y0 + 3.2, x0 + 1.9, y0 + 3.5)
             else:
-                row.terminal(net, centre + 0.46 * (line - 2), y0 + size / 2, "up")
+                row.terminal(net, centre + 0.46 * (line - 3), y0 + size / 2, "up")
 
     # ground straps and the bar that joins them
     top = span + 0.2
@@ -202,49 +202,55 @@ def draw_pnp_row(layout, devices):
 # ------------------------------------------------------------------------------
 # Poly resistors, vertical, all with the same heads
 # ------------------------------------------------------------------------------
-def draw_resistor(row, centre, bottom, length, bottom_net, top_net, bottom_direction):
+def draw_resistor(row, centre, bottom, width, length, bottom_net, top_net, bottom_direction):
     canvas = row.canvas
-    half = 0.345
+    half = width / 2
     canvas.box("poly", centre - half, bottom - RES_HEAD, centre + half, bottom + length + RES_HEAD)
     canvas.box("polyres", centre - half, bottom, centre + half, bottom + length)
 
+    # one contact slot per 0.36 um of width, as the kit's device counts them
+    slots = max(int(0.5 + (width - 0.33) / 0.36), 1)
+    xs = [centre + 0.36 * (k - (slots - 1) / 2) for k in range(slots)]
     for sign, start in ((-1, bottom), (1, bottom + length)):
         near = start + sign * 0.2
         far = start + sign * 2.2
-        canvas.box("licon", centre - 0.095, near, centre + 0.095, far)
-        canvas.box("li", centre - 0.175, start + sign * 0.12, centre + 0.175, start + sign * 2.28)
-        for step in range(5):
-            y = min(near, far) + 0.05 + 0.4 * step
-            canvas.box("mcon", centre - 0.085, y, centre + 0.085, y + 0.17)
-        canvas.box("met1", centre - 0.4, start + sign * 0.12, centre + 0.4, start + sign * 2.28)
+        for x in xs:
+            canvas.box("licon", x - 0.095, near, x + 0.095, far)
+            for step in range(5):
+                y = min(near, far) + 0.05 + 0.4 * step
+                canvas.box("mcon", x - 0.085, y, x + 0.085, y + 0.17)
+        canvas.box("li", xs[0] - 0.175, start + sign * 0.12, xs[-1] + 0.175, start + sign * 2.28)
+        canvas.box("met1", xs[0] - 0.4, start + sign * 0.12, xs[-1] + 0.4, start + sign * 2.28)
 
     row.terminal(bottom_net, centre - 0.23, bottom - 1.2, bottom_direction)
     row.terminal(top_net, centre + 0.23, bottom + length + 1.2, "up")
     return bottom - RES_HEAD, bottom + length + RES_HEAD
 
 
-def draw_resistor_row(layout, name, devices, order, bottom_direction, dummy_length):
+def draw_resistor_row(layout, name, devices, order, bottom_direction, dummy):
     """order: (instance, flipped) or None for a dummy tied to VSS."""
     row = Row(layout, name)
     bottom = RES_HEAD + 0.4
     low, high = None, None
-    for index, item in enumerate(order):
-        centre = 0.8 + RES_PITCH * index
+    _, _, dummy_params = devices[dummy]
+    left, centre, previous = None, None, None
+    for item in order:
         if item is None:
-            length, nets = dummy_length, ["VSS", "VSS"]
+            params, nets = dummy_params, ["VSS", "VSS"]
         else:
             instance, flipped = item
             nets, _, params = devices[instance]
-            length = float(params["l"])
-            assert abs(float(params["w"]) - 0.69) < 1e-9
             nets = nets[:2][::-1] if flipped else nets[:2]
-        y1, y2 = draw_resistor(row, centre, bottom, length, nets[0], nets[1], bottom_direction)
+        width, length = float(params["w"]), float(params["l"])
+        centre = 0.8 if centre is None else centre + (previous + width) / 2 + RES_GAP
+        left = centre - width / 2 if left is None else left
+        previous = width
+        y1, y2 = draw_resistor(row, centre, bottom, width, length, nets[0], nets[1], bottom_direction)
         low = y1 if low is None else min(low, y1)
         high = y2 if high is None else max(high, y2)
 
     # implants over the whole array
-    left = 0.8 - 0.345
-    right = 0.8 + RES_PITCH * (len(order) - 1) + 0.345
+    right = centre + previous / 2
     row.canvas.box("rpm", left - 0.3, low - 0.3, right + 0.3, high + 0.3)
     row.canvas.box("psdm", left - 0.11, low - 0.11, right + 0.11, high + 0.11)
     row.canvas.box("npc", left - 0.095, low - 0.095, right + 0.095, high + 0.095)
@@ -513,8 +519,8 @@ def route(top, rows, ports, report):
 def long_order():
     """R1A and R1B in ABBA pairs, the lift, R3, two dummies at each end.
 
-    R3 is 42.89 um long against 41.3 um for the other segments, because its
-    length sets the inflection point; it keeps the same width and heads.
+    R3 is longer than the other segments, because its length sets the
+    inflection point; it keeps the same width and heads.
     """
     order = [None, None]
     for k in range(1, 10):
@@ -540,8 +546,8 @@ def build(out_path):
     top = layout.create_cell("bgr_core")
 
     pnp_row = draw_pnp_row(layout, devices)
-    long_row = draw_resistor_row(layout, "bgr_core_r1r3", devices, long_order(), "down", 41.3)
-    ptat_row = draw_resistor_row(layout, "bgr_core_ptat", devices, ptat_order(), "up", 3.13)
+    long_row = draw_resistor_row(layout, "bgr_core_r1r3", devices, long_order(), "down", "xrd1")
+    ptat_row = draw_resistor_row(layout, "bgr_core_ptat", devices, ptat_order(), "up", "xrud1")
     leaf_row, tree_row = draw_switch_rows(layout, devices)
 
     report = []

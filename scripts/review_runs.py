@@ -15,8 +15,8 @@ FOLDER = os.path.join("build", "dev")
 CONFIG = os.path.join(FOLDER, "review.toml")
 
 # Three sigma of the core amplifier's input offset. The review_vos deck gives
-# sigma 1.09 mV over 64 samples at tt (schematic).
-OFFSET_MV = 3.3
+# sigma 0.44 mV over 40 samples at tt (schematic).
+OFFSET_MV = 1.3
 
 WHOLE_CELLS = '["bgr_core", "bgr_strings", "bgr_amp", "bgr_coreamp", "bgr_cmp", "bgr_startup", "bgr_ctrl"]'
 TRIM_CELLS = '["bgr_core", "bgr_strings", "bgr_amp", "bgr_coreamp", "bgr_cmp", "bgr_startup"]'
@@ -108,6 +108,7 @@ def main():
     parser = argparse.ArgumentParser(description="design review runs")
     parser.add_argument("--signoff", default=os.environ.get("SIGNOFF", "signoff"))
     parser.add_argument("--runs", nargs="*", help="BENCH:CORNER pairs in place of the full list")
+    parser.add_argument("--parallel", type=int, default=PARALLEL, help="runs at once")
     args = parser.parse_args()
 
     os.makedirs(os.path.join(ROOT, FOLDER, "runs"), exist_ok=True)
@@ -118,7 +119,7 @@ def main():
     running = []
     failed = 0
     while waiting or running:
-        while waiting and len(running) < PARALLEL and active() < PARALLEL:
+        while waiting and len(running) < args.parallel and active() < args.parallel:
             bench, corner = waiting.pop(0)
             process, out = start(args.signoff, bench, corner)
             running.append((process, bench, corner, out))

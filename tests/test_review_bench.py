@@ -220,7 +220,7 @@ def test_curve_difference_needs_common_points():
 def test_offset_source_on_core_input():
     text = (ROOT / "ip" / "bgr_analog.spice").read_text()
     changed = review.offset_parent(text, -3.3)
-    assert "xacore VDD VSS EN IBA1 SA_TEST SB VO bgr_coreamp cc=1 rz=1" in changed
+    assert "xacore VDD VSS EN IBA1 SA_TEST SB VO bgr_coreamp cc=3 rz=1" in changed
     assert "v_offset SA_TEST SA dc -3.3m" in changed
     assert changed.index("v_offset") > changed.index("cw_bias2")
     assert changed.count("SA_TEST") == 2

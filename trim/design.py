@@ -12,7 +12,7 @@ class Design:
     # inverse. STEP moves the member tap by an eighth of a unit on a member
     # tap that sits step_eighths[member] eighths above VSS at STEP 4.
     level_taps: float = 1087.0
-    step_eighths: tuple = (4818.0, 4771.0, 4716.0)
+    step_eighths: tuple = (4826.0, 4774.0, 4716.0)
 
     # nominal codes and code ranges
     slope_nominal: int = 8
@@ -33,11 +33,11 @@ class Design:
 
     # Shared curvature at VREF, q(T) = c2*(T - centre)^2 + c3*(T - centre)^3
     # in V, with c2 in V/C^2 and c3 in V/C^3. One set for every corner: the
-    # minimax fit of the trimmed member sweeps at tt, ss_cold and ff_hot. The
-    # curvature grows towards the hot end, and ff_hot bends more than tt.
+    # minimax fit of the trimmed sweeps of 8 seeds at tt, ss_cold and ff_hot.
+    # The curvature grows towards the hot end, and ff_hot bends more than tt.
     curvature_centre: float = 35.0
-    c2: float = -0.67e-6
-    c3: float = -7.0e-10
+    c2: float = -0.80e-6
+    c3: float = -2.0e-9
 
     # target and plausibility limits
     target: float = 1.200

@@ -16,7 +16,7 @@ step at each handover. The production trim reads all three forced members at
   bias, kick,      │   ▲ SA ▲ SB     │    ▲ VTAP ▲ VFB    ▲ VA ▲ VTH   (Icarus through
   CORE_OK, BUFEN   ▼   │    │        ▼    │      │        │    │      d_cosim, kit
                   VO ──┴ bgr_core    │    │      │        │    │      buffers at pins)
-                   pnp 1:8, R1A R1B R3, PTAT tree (drawn)  │    │        │
+                   pnp 1:24, R1A R1B R3, PTAT tree (drawn) │    │        │
                   VO ── member string + tree ── 500k ── 5 pF = VTAP      │ PTAT, member
  VREF ◄── buffer ── routing ── 20 pF MIM ── 8 pF sense ──► SENSE        │ selects
                             level string + tree ── VFB, thresholds ─────┘
@@ -73,7 +73,7 @@ bgr_strings, which ip/gen_taps.py types out. The table below lists them.
 
 | Block       | Contents |
 |-------------|----------|
-| bgr_core    | Drawn (layout/bgr_core.py). 5x5 pnp_05v5 array (Q1 centre, Q2 ring of 8, 16 dummies), R1A, R1B, R3 and the lifts, the PTAT section with its 32-leaf tree and the dummy path (bgr_ptat) |
+| bgr_core    | Drawn (layout/bgr_core.py). 7x7 pnp_05v5 array (Q1 centre, Q2 ring of 24, 24 dummies), R1A, R1B, R3 and the lifts, the PTAT section with its 32-leaf tree and the dummy path (bgr_ptat) |
 | bgr_strings | Member string on VO with its 32-leaf tree and select low-pass, 500 kOhm and 5 pF VTAP filter with its start-up clamp, level string on SENSE with its 128-leaf tree and the two threshold taps |
 | bgr_coreamp | Two-stage core amplifier, nfet_01v8_lvt input pair, compensation returned into an input cascode |
 | bgr_amp     | Two-stage Kelvin buffer, cascode Miller compensation |
