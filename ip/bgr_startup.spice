@@ -72,7 +72,7 @@ xvhn  vhb vh  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 * ------------------------------------------------------------------------------
 * The branch conducts only once VDD covers a VSG, a VGS and the drop on xsdr,
 * and its sink caps it at 0.25 uA. Without bias the sink is off, so vs stays
-* low. The core loop rings for about 60 us when it starts to regulate (near
+* low. The core loop rings for about 90 us when it starts to regulate (near
 * 1.45 V at ss_cold), so the level sits above that and the buffer never sees it.
 xsdp  sp  sp  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror unit, diode
 xsdn  sp  sp  sn  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode, as xdn

@@ -25,8 +25,8 @@ step at each handover. The production trim reads all three forced members at
 ## 1 Results
 
 The table gives the figures of `signoff run signoff/bgr.toml` as run by
-`.ci/run` in a clean clone of commit af73a2b (SIGNOFF OPEN, 31 minutes on 8
-cores, 232 CPU-minutes). bgr_core is its extracted layout (capacitance only)
+`.ci/run` in a clean clone of commit 5cf597d (SIGNOFF OPEN, 31 minutes on 8
+cores). bgr_core is its extracted layout (capacitance only)
 wherever it appears; the other blocks are schematics with junction areas and
 estimated wire loads, and the controller's gate netlist runs in Icarus through
 d_cosim. Mismatch rows cover 8 fixed seeds at each corner.
@@ -35,34 +35,38 @@ gives SIGNOFF PASS.
 
 | Row                    | Limit            | Worst figure                            | State   |
 |------------------------|------------------|-----------------------------------------|---------|
-| drift                  | 12 ppm/C         | 3.0 to 9.5 ppm/C on 13 trimmed seeds, 14.1 ppm/C on ff_hot seed 8; seeds 3, 6 and 7 refused by the trim routine at every corner | pending |
-| step                   | 0.4 mV           | 0.30 mV (tt) on the trimmed seeds       | pending |
+| drift                  | 12 ppm/C         | 2.1 to 9.1 ppm/C on 22 trimmed seeds (ff_hot 5.1 to 9.1); ss_cold seeds 3 and 8 stop on an operating point | pending |
+| step                   | 0.4 mV           | 0.23 mV (tt, ff_hot) on the trimmed seeds | pending |
 | vref27                 | 1.198 to 1.202 V | 1.1994 to 1.2005 V on the trimmed seeds | pending |
-| psrr_1k                | 45 dB            | 59.4 dB (ff_hot)                        | met     |
-| psrr_1m                | 20 dB            | 20.5 dB (ff_hot)                        | met     |
-| amp_pm                 | 50 degrees       | 55.5 degrees (ss_cold, core loop)       | met     |
-| startup                | 0.1%             | 0.0013% (ss_cold)                       | met     |
-| startup_overshoot      | 1%               | 0.57% (ss_cold)                         | met     |
-| startup_slow           | 0.1%             | 0.011% (ss_cold)                        | met     |
+| psrr_1k                | 45 dB            | 56.6 dB (ss_cold)                       | met     |
+| psrr_1m                | 20 dB            | 21.0 dB (ff_hot)                        | met     |
+| amp_pm                 | 50 degrees       | 57.6 degrees (ss_cold, core loop)       | met     |
+| startup                | 0.1%             | 0.041% (tt)                             | met     |
+| startup_overshoot      | 1%               | 0.051% (tt)                             | met     |
+| startup_slow           | 0.1%             | 0.024% (ss_cold)                        | met     |
 | supply_current         | 60 uA            | 25.8 uA (tt)                            | met     |
-| main_typical           | 1.198 to 1.202 V | 1.1997 V (tt)                           | met     |
+| main_typical           | 1.198 to 1.202 V | 1.2004 V (tt)                           | met     |
 | main                   | 1                | 1 at every corner                       | met     |
 | model_agreement, logic_bench, logic_reset, flow_violations, flow_slack | | not built yet | pending |
 | ripple                 | reported         | 9 uV (tt)                               | stretch |
-| handover (own)         | 1 mV             | 0.40 mV (tt)                            | met     |
+| drift_typical          | 6 ppm/C          | 5.5 ppm/C (tt seed 6)                   | stretch |
+| handover (own)         | 1 mV             | 0.73 mV (tt)                            | met     |
 | main_seeded (own)      | 1                | 1 on seeds 1 and 2 at every corner      | met     |
 | startup_hunt (own)     | 0 reversals      | 0 at 19 C and 54 C, every corner        | met     |
 | ctrl_sequence (own)    | 0 errors         | 0 in 120 edges, every corner            | met     |
-| predict_curve (own)    | 0.15 mV          | 1.43 mV (ff_hot seed 8)                 | pending |
-| predict_step (own)     | 0.10 mV          | 0.21 mV (tt seed 4)                     | pending |
-| startup_slow_overshoot (own) | 1%         | 15.0% (ss_cold)                         | pending |
-| startup_en (own)       | 0.1%             | 0.0036% (ss_cold)                       | met     |
-| startup_en_overshoot (own) | 1%           | 0.97% (ss_cold)                         | met     |
-| psrr_vref_op (own)     | 1.10 to 1.30 V   | 1.126 to 1.270 V                        | met     |
+| predict_curve (own)    | 0.15 mV          | 0.37 mV (tt seed 5)                     | pending |
+| predict_step (own)     | 0.10 mV          | 0.064 mV (tt seed 2)                    | met     |
+| startup_slow_overshoot (own) | 1%         | 0.63% (ff_hot)                          | met     |
+| startup_en (own)       | 0.1%             | 0.018% (ss_cold)                        | met     |
+| startup_en_overshoot (own) | 1%           | 0.31% (ss_cold)                         | met     |
+| psrr_vref_op (own)     | 1.10 to 1.30 V   | 1.127 to 1.271 V                        | met     |
 
 The forced handovers move VREF by the steady step between members at the
-corner temperature (0.47 mV at tt, 4.2 mV at ff_hot) and no more than
-0.40 mV beyond it. Only a run whose last line is SIGNOFF PASS is signed off.
+corner temperature (0.49 mV at tt, 1.7 mV at ss_cold, 3.1 to 4.6 mV at
+ff_hot) and no more than 0.73 mV beyond it. The drift, step and vref27 rows
+are open on two ss_cold seeds whose member 0 sweep stops on an operating point
+that ngspice reaches only by its transient fallback, and the psrr bench's
+operating point at ss_cold converges the same way (design note 29). Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending, which also names every part not built yet.
 
@@ -73,12 +77,12 @@ bgr_strings, which ip/gen_taps.py types out. The table below lists them.
 
 | Block       | Contents |
 |-------------|----------|
-| bgr_core    | Drawn (layout/bgr_core.py). 7x7 pnp_05v5 array (Q1 centre, Q2 ring of 24, 24 dummies), R1A, R1B, R3 and the lifts, the PTAT section with its 32-leaf tree and the dummy path (bgr_ptat) |
+| bgr_core    | Drawn (layout/bgr_core.py). 7x7 pnp_05v5 array (Q1 centre, Q2 ring of 24, 24 dummies), R1A, R1B, R3 and the lifts in 2.85 um res_high_po, the PTAT section with its 32-leaf tree and the dummy path (bgr_ptat) |
 | bgr_strings | Member string on VO with its 32-leaf tree and select low-pass, 500 kOhm and 5 pF VTAP filter with its start-up clamp, level string on SENSE with its 128-leaf tree and the two threshold taps |
-| bgr_coreamp | Two-stage core amplifier, nfet_01v8_lvt input pair, compensation returned into an input cascode |
+| bgr_coreamp | Two-stage core amplifier, 32/8 nfet_01v8_lvt input pair (0.44 mV offset sigma), 3 pF compensation returned into an input cascode |
 | bgr_amp     | Two-stage Kelvin buffer, cascode Miller compensation |
 | bgr_cmp     | Continuous-time comparator with about 4 mV (2 C) of hysteresis; 17 C and 52 C triggers |
-| bgr_startup | Bias generator, kick on VO, CORE_OK latch, buffer enable BUFEN |
+| bgr_startup | Bias generator, kick on VO, VDD and VO detectors, CORE_OK latch, buffer enable BUFEN about 10 us after both detectors |
 | bgr_ctrl    | Controller in rtl/bgr_ctrl.sv, synthesised to sky130_fd_sc_hd and run in Icarus through ngspice d_cosim, behind kit buffer cells on every pin (ip/bgr_ctrl.spice) |
 | bgr_analog  | Every analog block, select buses as ports (parent) |
 | bgr_top     | bgr_analog and the controller (parent) |
