@@ -193,7 +193,7 @@ def test_reference_is_sound():
     assert figures["vref27_v"] == pytest.approx(1.2 * level_gain(57) / level_gain(57.3), abs=1e-12)
     assert figures["step_low_mv"] == pytest.approx(0.3 / EIGHTHS[0] * 1.2e3, rel=0.01)
     assert figures["step_high_mv"] == pytest.approx(0.3 / EIGHTHS[2] * 1.2e3, rel=0.01)
-    assert 1.0 < figures["drift_ppm"] < 7.0
+    assert 4.5 < figures["drift_ppm"] < 6.0
 
 
 def test_known_answer():
@@ -273,7 +273,7 @@ def test_box_either_tilt(offset):
     result = trim.trim(chip.readings())
     assert result.slope == 8 - round(offset)
     assert result.boxes_v[8] == pytest.approx(curve.max() - curve.min(), rel=1e-6)
-    assert result.boxes_v[8] > 2 * result.box_v
+    assert result.boxes_v[8] > 2.2 * result.box_v
 
 
 @pytest.mark.parametrize("ratio", [0.8, 1.25])
