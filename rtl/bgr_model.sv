@@ -24,11 +24,12 @@ module bgr_model #(
     parameter real MEMBER2_A3 =  0.0,
     parameter real MEMBER2_A4 =  0.0,
 
-    // VBE of Q1 at VA on PTAT tap 16, a0 + a1 (T - 35 C) + a2 (T - 35 C)^2,
-    // and its change per tap with the core current
+    // VBE of Q1 at VA on PTAT tap 16 as a cubic in (T - 35 C), and its
+    // change per tap with the core current
     parameter real VBE_A0      =  0.690,
     parameter real VBE_A1      = -1.78e-3,
     parameter real VBE_A2      =  0.0,
+    parameter real VBE_A3      =  0.0,
     parameter real VBE_PER_TAP =  0.0,
 
     // String ratios. The member tap sits MEMBER_EIGHTHSk eighths of a unit
@@ -103,7 +104,7 @@ module bgr_model #(
     function automatic real vbe(input real t);
         real x;
         x = t - CENTRE;
-        return VBE_A0 + x * (VBE_A1 + x * VBE_A2);
+        return VBE_A0 + x * (VBE_A1 + x * (VBE_A2 + x * VBE_A3));
     endfunction
 
     // Core output in volts per eighth of the member string, at PTAT tap
