@@ -47,6 +47,7 @@ foreach code 64 0 127
   meas ac psrr_1m_db find rej at=1meg
   meas ac vo_psrr_1k_db find vo_rej at=1k
   meas ac vo_psrr_1m_db find vo_rej at=1meg
+  wrdata psrr_level{$code}.txt rej vo_rej
 end
 .endc
 .end

@@ -27,6 +27,7 @@ ch52 hot52 0 2f
 set num_threads=1
 save load core_ok vdd
 tran 200n 1.2m 0 1u
+wrdata slowramp.txt v(load) v(vdd) v(core_ok)
 
 * ------------------------------------------------------------------------------
 * Error at the end of the ramp and the highest VREF on the way

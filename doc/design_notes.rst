@@ -499,3 +499,33 @@ buffer then starts before the core loop settles, so the 1.2 MOhm stays. A
 detector with hysteresis, or a level that does not approach the minimum
 supply, is needed; the drift, step and vref27 rows stay open on those two
 seeds.
+30 Real-number model fitted at each corner
+==========================================
+
+The model bench fits bgr_model at the corner of the run from the macro with
+nominal codes: each member on an 11-point grid (-20 to 85 C in 10.5 C
+steps), VA and both threshold taps on the same grid, STEP 7 of each member
+and LEVEL 0 and 127 at 32.5 C, and the two comparators' flip levels from a
+triangle on VA at 17 C and 52 C. A trim of the fitted readings gives the
+die's codes, and the trimmed macro is then swept at 21 temperatures half a
+grid step away from the fit points. The first model run stopped, because its
+testbench read VREF four clock edges after FORCE changed, while a FORCE code
+needs up to five edges (two synchroniser stages, two agreeing samples and
+the member load). The testbench now waits eight edges.
+
+The table gives the development runs (``signoff sim signoff/bgr.toml model``,
+extracted core, nominal die) that preceded the sign-off run.
+
+==============================  ===========  ===========  ===========
+Figure                          tt           ss_cold      ff_hot
+==============================  ===========  ===========  ===========
+Worst member fit residual       2.0 uV       0.8 uV       6.2 uV
+Codes SLOPE, LEVEL, STEP0..2    7 68 3 4 4   7 67 3 4 5   9 66 4 4 2
+Model against transistors       0.010 mV     0.009 mV     0.012 mV
+Fitted trips of hot17 (C)       18.1, 16.1   18.5, 16.8   17.9, 15.6
+Fitted trips of hot52 (C)       53.0, 51.1   53.4, 51.7   52.7, 50.6
+==============================  ===========  ===========  ===========
+
+With the two threshold taps exchanged (the planted fault of the model rows)
+the tt run fits the 17 C comparator at 53.1 and 51.1 C and the 52 C one at
+18.1 and 16.1 C, while the model still agrees within 0.010 mV.
