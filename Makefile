@@ -116,7 +116,14 @@ spread: rtl layout
 	  echo "$$log: $$(grep -E '^(refused|slope_code|level_code|step[0-2]_code)( =|:)' $$log | tr '\n' ' ')"; \
 	done
 
-.PHONY: review-runs
+.PHONY: review-runs datasheet
+
+# Datasheet plots and row table from the last sign-off run of signoff/bgr.toml
+# (needs matplotlib, requirements-doc.txt). COMMIT names the run's commit.
+datasheet:
+	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/characteristics.py --commit $(COMMIT)
+
 
 review-runs: rtl layout
 	mkdir -p build/dev
