@@ -12,7 +12,7 @@ CTRL_VVP   = build/rtl/bgr_ctrl_cosim.vvp
 CTRL_MODEL = build/rtl/bgr_ctrl_cosim.spice
 KIT_V      = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all rtl cosim taps check-taps unit ctrl-test signoff test clean
+.PHONY: all rtl cosim taps check-taps unit ctrl-test logic signoff test clean
 
 # ------------------------------------------------------------------------------
 # Main run: the whole macro at the typical corner
@@ -68,6 +68,9 @@ unit: check-taps
 
 ctrl-test: rtl
 	bash tests/ctrl/run.sh
+
+logic: rtl
+	$(PYTHON) benches/logic.py
 
 # The drawn core is signed off first, because the macro simulates its
 # extracted netlist.

@@ -47,7 +47,9 @@ gives SIGNOFF PASS.
 | supply_current         | 60 uA            | 25.8 uA (tt)                            | met     |
 | main_typical           | 1.198 to 1.202 V | 1.2004 V (tt)                           | met     |
 | main                   | 1                | 1 at every corner                       | met     |
-| model_agreement, logic_bench, logic_reset, flow_violations, flow_slack | | not built yet | pending |
+| model_agreement, flow_violations, flow_slack | | not built yet | pending |
+| logic_bench            | 0 failures       | 0 on the RTL and the gate netlist (`signoff sim`, not yet in a whole run) | met |
+| logic_reset            | 0 unknown outputs | 0 on the RTL and the gate netlist (`signoff sim`, not yet in a whole run) | met |
 | ripple                 | reported         | 9 uV (tt)                               | stretch |
 | drift_typical          | 6 ppm/C          | 5.5 ppm/C (tt seed 6)                   | stretch |
 | handover (own)         | 1 mV             | 0.73 mV (tt)                            | met     |
@@ -101,6 +103,7 @@ targets are listed below.
 |--------------------|--------|
 | `make`             | Builds the controller and runs the whole macro at the typical corner |
 | `make layout`      | Draws bgr_core into build/layout/bgr_core.gds |
+| `make logic`       | Controller bench and reset test around the real-number model, on the RTL and the gate netlist |
 | `make test`        | Unit tests, the controller testbench, then `signoff run` on signoff/bgr_core.toml and signoff/bgr.toml; fails on SIGNOFF FAIL |
 | `make crossings`   | Short benches and trim at the four crossings of the ranges (outside CI) |
 | `make spread`      | Trim codes of 30 mismatch seeds at each corner (outside CI) |
