@@ -91,7 +91,9 @@ named in the table are described in section 3.
        bits change.
      - moderate
      - Two flip-flops on FORCE and two equal samples before a change.
-     - controller testbench, FORCE bits skewed around a clock edge.
+     - controller testbench, FORCE bits skewed around a clock edge. logic
+       bench around the real-number model (row logic_bench), FORCE bits 1 ns
+       apart about a clock edge on the RTL and the gate netlist.
    * - DR-9
      - A 4 um2 input pair gives 44 mV of VO spread and saturates LEVEL.
      - moderate
@@ -148,8 +150,10 @@ named in the table are described in section 3.
        core-alone row.
      - fault_layout (shorted R3 segment) is caught by core_vo in
        signoff/bgr_core.toml, fault_circuit (SA and SB exchanged) by
-       psrr_vref_op. The threshold-tap fault and its fitted-trip row need the
-       model and are not built.
+       psrr_vref_op. fault_logic (debounce count one short) is aimed at
+       logic_bench and was shown on a patched copy outside a whole run. The
+       threshold-tap fault and its fitted-trip row need the model and are not
+       built.
    * - DR-15
      - A step is the difference of two predicted curves, so 0.15 mV a curve
        allows 0.30 mV of step error, and the step total reaches 0.41 to
