@@ -207,7 +207,7 @@ def testbench(env, parameters, codes):
                  "        end"]
         for span in ranges:
             for temp in points(*span):
-                body += ["        dut.temperature = %.3f; #10;" % temp,
+                body += ["        dut.temperature = %.3f; #50000;" % temp,
                          "        $display(\"vref %d %.3f %%.9f\", vref);" % (member, temp)]
     first, last, step_c, dwell = RAMP
     lines = [

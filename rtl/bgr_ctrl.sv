@@ -127,8 +127,9 @@ module bgr_ctrl (
 
     // The samples taken on the two edges after a member change are marked
     // invalid, because the handover transient moves the comparator thresholds.
-    // The load at the first edge changes nothing at the trees and opens no
-    // blanking window.
+    // The load at the first edge opens no blanking window. It matches the
+    // direct decode that drove the trees, unless a comparator flipped in the
+    // half period since the falling-edge sample.
     always_ff @(posedge clk or negedge arst_n)
         if (!arst_n) begin
             member_q  <= 2'd0;

@@ -51,7 +51,10 @@ module bgr_model #(
 
     // Start-up: lowest working supply, and CORE_OK after the bias is up
     parameter real VDD_MIN        = 1.50,
-    parameter real CORE_OK_DELAY  = 25000.0
+    parameter real CORE_OK_DELAY  = 25000.0,
+
+    // VTAP low-pass in ns (500 kOhm and 5 pF)
+    parameter real VTAP_TAU       = 2500.0
 ) (
     input  real        VDD,
     input  real        VSS,
@@ -69,6 +72,7 @@ module bgr_model #(
 );
 
     localparam real CENTRE = 35.0;
+    localparam real UPDATE = 100.0;
 
     // Die temperature in C, set by the testbench. The error terms stand for
     // one die's mismatch and the noise at VA, and are zero on the nominal die.
@@ -203,7 +207,20 @@ module bgr_model #(
         member_gain  = eighths(fb_sel[4:3]) + real'(fb_sel[2:0]) - 4.0;
         vref_settled = level_gain * member_gain * (1.0 + vo_error)
                      * core(temperature, real'(ptat_sel) + tap_error);
-        VREF         = core_ok ? VSS + vref_settled : VSS;
     end
+
+    // Both halves of a member change pass the VTAP low-pass, so a glitch on
+    // the selects moves VREF only by its share of one time constant. VTAP is
+    // held at VSS while the macro is off, and has settled by CORE_OK.
+    real vtap = 0.0;
+
+    always #(UPDATE) begin
+        if (!powered)
+            vtap = 0.0;
+        else
+            vtap = vtap + (vref_settled - vtap) * (1.0 - $exp(-UPDATE / VTAP_TAU));
+    end
+
+    always @* VREF = VSS + vtap;
 
 endmodule

@@ -276,6 +276,11 @@ module bgr_logic_tb;
         #(SENSE_DELAY + SETTLE + 1.0);
     endtask
 
+    // after a code change, which reaches VREF through the VTAP low-pass
+    task automatic settle_vref();
+        #(16 * dut.VTAP_TAU);
+    endtask
+
     task automatic set_temperature(input real value);
         dut.temperature = value;
         settle();
@@ -748,7 +753,7 @@ module bgr_logic_tb;
                 STEP0 = member == 0 ? 3'(code) : 3'(code + 3);
                 STEP1 = member == 1 ? 3'(code) : 3'(code + 5);
                 STEP2 = member == 2 ? 3'(code) : 3'(7 - code);
-                settle();
+                settle_vref();
                 check(dut.fb_sel == {2'(member), 3'(code)},
                       $sformatf("code: fb_sel of member %0d at STEP %0d", member, code));
                 check(code == 0 || VREF > previous,
@@ -760,8 +765,8 @@ module bgr_logic_tb;
                 if (member != 0) STEP0 = 3'(code);
                 if (member != 1) STEP1 = 3'(code);
                 if (member != 2) STEP2 = 3'(code);
-                settle();
-                check(VREF == level && dut.fb_sel == {2'(member), 3'd7},
+                settle_vref();
+                check(VREF > level - 1e-6 && VREF < level + 1e-6 && dut.fb_sel == {2'(member), 3'd7},
                       $sformatf("code: STEP %0d of the other members leaves member %0d's tap", code, member));
             end
             STEP0 = 3'd4;
