@@ -2,32 +2,60 @@
 BGR1V2 Datasheet
 =====================
 
-1 Description
+Trimmed 1.200 V bandgap reference with multiple inflection points, SKY130.
+
+1 Features
+==========
+
+- 1.200 V reference for 1.62 to 1.98 V supplies shared with logic
+- Three curvature members with inflection points near 0, 35 and 70 C,
+  handed over by two temperature triggers near 17 C and 52 C
+- Production trim at 27 C and 70 C by a Python routine: 4-bit slope, 7-bit
+  level and a 3-bit step code for each member
+- Kelvin-sensed buffer for 20 pF of MIM at the load
+- Self-contained start-up, no VREF overshoot on fast or slow supply ramps
+- Controller in SystemVerilog, routed in the stock OpenROAD flow
+- Real-number SystemVerilog model fitted to the transistors at each corner
+
+2 Description
 =============
 
-BGR1V2 is a trimmed 1.200 V bandgap reference macro in SKY130 for a 1.62 to
-1.98 V supply. A Kuijk core of pnp_05v5 devices in a 1:24 common-centroid array
-regulates its output node VO near 1.23 V. Its PTAT weight is set by a tap on a
-string of unit res_high_po resistors in branch B, chosen by a transmission-gate
-tree, so the switches carry no DC current. Three tap groups, eight taps apart,
-form three members of the reference with inflection points near 0, 35 and
-70 C. A member string on VO holds one group of eight taps for each member,
-whose gains make the members meet at the trigger temperatures. Its tap passes
-500 kOhm and 5 pF to VTAP, so both halves of a member change pass one filter.
-The Kelvin buffer closes its loop through a level string on SENSE, whose tap
-sets LEVEL and whose fixed taps give the two comparator thresholds. The
-comparators watch VBE of Q1 and hand over between members near 17 and 52 C.
+A Kuijk core of pnp_05v5 devices in a 1:24 common-centroid array regulates
+its output node VO near 1.23 V. Its PTAT weight is set by a tap on a string of
+unit res_high_po resistors in branch B, chosen by a transmission-gate tree,
+so the switches carry no DC current. Three tap groups, eight taps apart, form
+the three members of the reference. A member string on VO holds one group of
+eight taps for each member, whose gains make the members meet at the trigger
+temperatures. Its tap passes 500 kOhm and 5 pF to VTAP, so both halves of a
+member change pass one filter. The Kelvin buffer closes its loop through a
+level string on SENSE, whose tap sets LEVEL and whose fixed taps give the two
+comparator thresholds. The comparators compare VBE of Q1 with those
+thresholds, and the controller hands over between members.
 
-2 Ports
-=======
+The block diagram below shows the signal path.
 
-The macro has the following ports.
+::
+
+   VDD ─┬───────────────┬────────────────┬──────────────────┬────────────┐
+    bgr_startup     bgr_coreamp      bgr_amp (buffer)    bgr_cmp x2     bgr_ctrl
+    bias, kick,      │   ▲ SA ▲ SB     │    ▲ VTAP ▲ VFB    ▲ VA ▲ VTH   member register,
+    CORE_OK, BUFEN   ▼   │    │        ▼    │      │        │    │      debounce, FORCE
+                    VO ──┴ bgr_core    │    │      │        │    │        │
+                     pnp 1:24, R1A R1B R3, PTAT tree (drawn) │    │        │ PTAT and member
+                    VO ── member string + tree ── 500k ── 5 pF = VTAP      │ selects
+   VREF ◄── buffer ── routing ── 20 pF MIM ── 8 pF sense ──► SENSE        │
+                              level string + tree ── VFB, thresholds ─────┘
+
+3 Pins
+======
+
+The macro has the following pins.
 
 =============  ======  ==========================================================
-Port           Dir     Function
+Pin            Dir     Function
 =============  ======  ==========================================================
 VDD, VSS       supply  1.62 to 1.98 V, shared with the chip logic
-EN             in      High enables the macro; low turns every bias off and
+EN             in      High enables the macro. Low turns every bias off and
                        pulls VREF to VSS
 CLK            in      32 kHz clock of the controller
 SENSE          in      Kelvin sense of VREF at the load
@@ -39,26 +67,44 @@ VREF           out     1.200 V after trim, drives 20 pF of MIM at the load
 MEMBER[1:0]    out     Active member, 0 to 2
 =============  ======  ==========================================================
 
-3 Operation
+4 Operation
 ===========
 
-3.1 Member selection
---------------------
+4.1 Members and slope
+---------------------
 
-The controller forms the PTAT tree code as 8 times the member plus SLOPE, and
-the member tree code as the member followed by that member's STEP code.
+The core output is VBE of Q1 plus a PTAT term whose weight is set by the PTAT
+tap. The curvature of VO is about 0.65 uV/C², so each member is a parabola
+about its own inflection point. The PTAT tree code is 8 times the member plus
+SLOPE, so one SLOPE code moves every member's inflection by about 4.4 C, and
+SLOPE covers about 35 C of untrimmed inflection spread either way.
+
+4.2 Level and step
+------------------
+
+The member tree code is the member followed by that member's STEP code. A
+STEP code moves the member tap by an eighth of a unit, about 0.25 mV at VREF.
+LEVEL picks the feedback tap of the buffer on the SENSE string, about 1.1 mV
+a code. Every code is a ratio of one string, so no code moves an inflection
+point.
+
+4.3 Member selection and handover
+---------------------------------
+
 One member register drives both trees and MEMBER, so exactly one member is
-active. While EN or CORE_OK is low the member follows the thermometer decode
-of the two comparators without a clock (00 is member 0, 01 and 10 are
-member 1, 11 is member 2). After release the register samples the
-comparators on falling clock edges and loads them at the first two rising
-edges that have a sample. Afterwards the comparators pass a two-stage
-synchroniser, the member changes after four equal samples (125 us), and the
-two samples after every change are ignored. FORCE passes two flip-flops and
-takes effect once two samples agree.
+active at all times. While EN or CORE_OK is low the member follows the
+thermometer decode of the two comparators without a clock (00 is member 0,
+01 and 10 are member 1, 11 is member 2). After release the register loads the
+comparators at the first two rising edges that have a sample. Afterwards the
+comparators pass a two-stage synchroniser, the member changes after four
+equal samples (125 us), and the two samples after every change are ignored.
+FORCE passes two flip-flops and takes effect once two samples agree. A
+handover changes the PTAT tap and the member tap on one clock edge, and both
+halves pass the VTAP filter, so VREF moves by the step between the members
+and settles within 50 us.
 
-3.2 Start-up
-------------
+4.4 Start-up and enable
+-----------------------
 
 The bias generator is a beta multiplier with its own start-up. A kick current
 of about 8 uA raises VO out of the core's zero-current state and is released
@@ -67,35 +113,121 @@ amplifier's inputs have crossed. The buffer is enabled about 10 us after the
 VDD and VO detectors, and VTAP is held at VSS until then, so VREF rises
 through the VTAP filter without overshoot. The VDD detector trips near 1.54 V
 at ss_cold, above the supply at which the core loop starts to regulate, so a
-slow supply ramp does not carry the core loop's settling to VREF.
+slow supply ramp does not carry the core loop's settling to VREF. EN low
+holds the controller in reset, turns every bias off and pulls VREF to VSS.
 
-3.3 Production trim
--------------------
+5 Electrical characteristics
+============================
 
-At 27 C and 70 C each member is forced and read with nominal codes. The
-routine in trim/ takes the six readings and predicts each member's curve from
-its chord and a curvature constant of the design. It chooses the SLOPE code
-with the smallest predicted box, sets LEVEL for 1.200 V at 27 C with STEP1 at
-4, and sets STEP0 and STEP2 so that members 0 and 2 meet member 1 at 17 C and
-52 C. It refuses readings that are missing, not finite, out of order or out
-of range, and any code that saturates.
+The table below lists every row of the specification and of the project's
+own sign-off configuration, with its limit and the worst figure at each
+corner (tt 1.80 V 27 C, ss_cold 1.62 V -20 C, ff_hot 1.98 V 85 C). It is
+generated by scripts/characteristics.py from the sign-off run named in its
+first lines, which is the clean-clone run of the README. Mismatch rows take 8
+fixed seeds at each corner. Where a row has no judged value because some
+seeds stopped, the figures printed by the seeds that finished are given with
+their count. "Schematic, extracted core" means that bgr_core is its extracted
+layout (capacitance only) and the other blocks are schematics with junction
+areas and estimated wire loads. The model rows compare the real-number model
+with that netlist.
 
-4 Characteristics
-=================
+.. include:: characteristics.rst
 
-The measured figures are in the results table of the README, from the last
-clean-clone sign-off run, with bgr_core extracted from its layout and the
-other blocks as schematics. The design targets are given below.
+The curves below come from the same run (scripts/plots.py). The first shows
+the three trimmed members and the composite that the controller follows, for
+seed 1 at each corner.
 
-=======================================  ===========  ========================
-Parameter                                Target       Condition
-=======================================  ===========  ========================
-Drift after trim, box method             12 ppm/C     -20 to 85 C, every corner
-Step between adjacent members            0.4 mV       at the trigger, after trim
-VREF at 27 C after trim                  1.200 V      within 2 mV
-Supply rejection                         45 dB, 20 dB at 1 kHz, 1 MHz
-Start-up settling                        0.1%         60 us after a 10 us ramp
-Start-up overshoot                       1%
-Error amplifier phase margin             50 degrees   every corner
-Supply current                           60 uA        typical
-=======================================  ===========  ========================
+.. image:: plots/vref_temperature.png
+
+The drift after trim over every seed that finished is shown next.
+
+.. image:: plots/drift_histogram.png
+
+Supply rejection against frequency, at LEVEL 64, is shown next. VO is the
+core output ahead of the VTAP filter.
+
+.. image:: plots/psrr.png
+
+VREF at the load after a 10 us supply ramp (whole macro with its controller)
+and during a 1 ms ramp (without the controller) is shown next.
+
+.. image:: plots/startup.png
+
+The forced handovers of the whole-macro run at tt are shown below. VREF
+moves by the step between adjacent members at 27 C, which is the trim's
+target only at the trigger temperatures.
+
+.. image:: plots/handover.png
+
+6 Trim procedure
+================
+
+At 27 C and 70 C each member is forced (FORCE 01, 10, 11) and VREF is read
+with nominal codes (SLOPE 8, LEVEL 64, STEP 4). The routine in trim/ takes
+the six readings and predicts each member's curve from its chord and a
+curvature constant of the design. It chooses the SLOPE code with the smallest
+predicted box, sets LEVEL for 1.200 V at 27 C with STEP1 at 4, and sets STEP0
+and STEP2 so that members 0 and 2 meet member 1 at 17 C and 52 C. It refuses
+readings that are missing, not finite, out of order or out of range, and any
+code that saturates. The codes are then applied on static pins, and FORCE is
+returned to 00.
+
+7 Real-number model
+===================
+
+rtl/bgr_model.sv has the macro's pins and the die temperature as a variable.
+Each member is a quartic curve of VREF at nominal codes, the SLOPE code
+moves the PTAT tap between the member curves, LEVEL and STEP are string
+ratios, and each comparator compares VBE of Q1 with a fixed fraction of
+SENSE, with its measured flip levels. The output passes the VTAP low-pass.
+The controller inside it is rtl/bgr_ctrl.sv. The model bench fits the model
+at each corner from runs of the macro with nominal codes, trims the die from
+the fitted readings and compares the model with a trimmed transistor sweep at
+temperatures it was not fitted on (row model_agreement). The runs that the
+model carries outside the sign-off are given in the design notes.
+
+8 Application notes
+===================
+
+8.1 Decoupling
+--------------
+
+VREF is specified with 20 pF of MIM at the load. The buffer is compensated
+for that load together with the routing and 8 pF on SENSE, and a smaller
+capacitor is not covered by the loop bench.
+
+8.2 Kelvin routing
+------------------
+
+SENSE must be connected to VREF at the load capacitor, not at the macro, so
+the buffer regulates the voltage that the load sees. The sense line carries
+no DC current. The comparator thresholds are taken from the SENSE string, so
+an open sense line also moves the trigger temperatures.
+
+8.3 Supply sharing with logic
+-----------------------------
+
+The macro runs from the logic supply. The ripple bench toggles an 8-bit
+sky130_fd_sc_hd counter at 20 MHz on the macro's supply behind a package
+(0.3 Ohm and 3 nH, 100 nF on the board and about 20 pF of MIM on the chip). The ripple on
+VREF is the row ripple in section 5. The PSRR curve gives the rejection at
+other frequencies.
+
+9 Layout
+========
+
+bgr_core is drawn by layout/bgr_core.py with klayout.db: the 7x7 pnp array in
+common centroid with Q1 in the centre, R1A and R1B interdigitated with
+dummies, R3 and the lifts from the same 2.85 um unit, and the PTAT section
+with its tree as a regular array. It is about 109 um by 334 um. The core
+passes the kit's DRC and LVS in signoff/bgr_core.toml, and its extracted
+netlist replaces the schematic in every bench.
+
+.. image:: bgr_core_layout.png
+
+10 Open rows
+============
+
+The rows that stay open are those on signoff/pending, with their reason and
+best figure. The README's results table lists them with the figures of the
+same run.
