@@ -12,7 +12,10 @@ CTRL_VVP   = build/rtl/bgr_ctrl_cosim.vvp
 CTRL_MODEL = build/rtl/bgr_ctrl_cosim.spice
 KIT_V      = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all rtl cosim taps check-taps unit ctrl-test signoff test clean
+FLOW_DONE  = build/flow/flow.done
+CTRL_FINAL = build/flow/results/sky130hd/bgr_ctrl/base/6_final.v
+
+.PHONY: all rtl cosim flow taps check-taps unit ctrl-test signoff test clean
 
 # ------------------------------------------------------------------------------
 # Main run: the whole macro at the typical corner
@@ -33,9 +36,12 @@ $(CTRL_V): rtl/bgr_ctrl.sv scripts/synth_ctrl.tcl
 $(CTRL_SPICE): $(CTRL_V) scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $(CTRL_V) -o $(CTRL_SPICE)
 
-$(CTRL_VVP): $(CTRL_V) scripts/bgr_ctrl_cosim.v
+# The benches run the routed netlist of the stock flow. Its fill and tap
+# cells are left out of the netlist by the flow, and it has no supply pins.
+$(CTRL_VVP): $(FLOW_DONE) scripts/bgr_ctrl_cosim.v
+	mkdir -p $(dir $@)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s bgr_ctrl_cosim -o $@ \
-	  $(KIT_V)/primitives.v $(KIT_V)/sky130_fd_sc_hd.v $(CTRL_V) scripts/bgr_ctrl_cosim.v
+	  $(KIT_V)/primitives.v $(KIT_V)/sky130_fd_sc_hd.v $(CTRL_FINAL) scripts/bgr_ctrl_cosim.v
 
 # The model card carries the absolute path of the compiled netlist, because
 # ngspice runs in each bench's own folder. Its output delay is longer than
@@ -45,6 +51,17 @@ $(CTRL_MODEL): $(CTRL_VVP)
 	printf '%s\n' '* bgr_ctrl_cosim.spice   model card of the controller logic' \
 	  '.model bgr_ctrl_logic d_cosim simulation="ivlng" delay=100n' \
 	  '+ sim_args=["$(abspath $(CTRL_VVP))"]' > $@
+
+# ------------------------------------------------------------------------------
+# Controller through the stock flow
+# ------------------------------------------------------------------------------
+# The flow starts afresh, because its own rules do not follow every setting.
+flow: $(FLOW_DONE)
+
+$(FLOW_DONE): rtl/bgr_ctrl.sv $(wildcard flow/bgr_ctrl/*) scripts/flow_ctrl.sh
+	rm -rf build/flow
+	bash scripts/flow_ctrl.sh
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Generated tap network
@@ -71,7 +88,7 @@ ctrl-test: rtl
 
 # The drawn core is signed off first, because the macro simulates its
 # extracted netlist.
-signoff: rtl layout
+signoff: rtl layout flow
 	for config in bgr_core bgr; do \
 	  $(SIGNOFF) run signoff/$$config.toml 2>&1 | tee build/signoff_$$config.log; \
 	  tail -n 1 build/signoff_$$config.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \

@@ -1,6 +1,6 @@
 #!/bin/bash
 # ------------------------------------------------------------------------------
-# run.sh   controller testbench on RTL and gate netlist
+# run.sh   controller testbench on RTL and gate netlists
 # ------------------------------------------------------------------------------
 
 set -u
@@ -9,6 +9,7 @@ work=$root/build/tests/ctrl
 cells=${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 rtl=$root/rtl/bgr_ctrl.sv
 gate=$root/build/rtl/bgr_ctrl.v
+routed=$root/build/flow/results/sky130hd/bgr_ctrl/base/6_final.v
 bench=$root/tests/ctrl/bgr_ctrl_tb.sv
 
 passed=0
@@ -48,19 +49,25 @@ else
     fail "RTL does not compile"
 fi
 
-# gate netlist with the kit cell models
-if [ -z "${PDK_ROOT:-}" ] || [ ! -r "$cells/sky130_fd_sc_hd.v" ]; then
-    fail "kit cell models not found under \$PDK_ROOT ($cells)"
-elif [ ! -r "$gate" ]; then
-    fail "$gate is missing, run: TMPDIR=/tmp yosys -c scripts/synth_ctrl.tcl"
-elif [ "$gate" -ot "$rtl" ]; then
-    fail "$gate is older than $rtl, synthesise again"
-elif iverilog -g2012 -DGATE -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$work/gate.vvp" \
-        "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$gate" "$bench"; then
-    tally gate
-else
-    fail "gate netlist does not compile with the kit cell models"
-fi
+# synthesised and routed netlists with the kit cell models
+netlist() {
+    local name=$1 path=$2 remedy=$3
+    if [ -z "${PDK_ROOT:-}" ] || [ ! -r "$cells/sky130_fd_sc_hd.v" ]; then
+        fail "kit cell models not found under \$PDK_ROOT ($cells)"
+    elif [ ! -r "$path" ]; then
+        fail "$path is missing, run: $remedy"
+    elif [ "$path" -ot "$rtl" ]; then
+        fail "$path is older than $rtl, run: $remedy"
+    elif iverilog -g2012 -DGATE -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$work/$name.vvp" \
+            "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$path" "$bench"; then
+        tally "$name"
+    else
+        fail "$name netlist does not compile with the kit cell models"
+    fi
+}
+
+netlist gate "$gate" "TMPDIR=/tmp yosys -c scripts/synth_ctrl.tcl"
+netlist routed "$routed" "make flow"
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
