@@ -7,6 +7,7 @@ SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
 CTRL_V     = build/rtl/bgr_ctrl.v
+CTRL_JSON  = build/rtl/bgr_ctrl.json
 CTRL_SPICE = build/rtl/bgr_ctrl.spice
 CTRL_VVP   = build/rtl/bgr_ctrl_cosim.vvp
 CTRL_MODEL = build/rtl/bgr_ctrl_cosim.spice
@@ -30,11 +31,11 @@ rtl: $(CTRL_SPICE) cosim
 
 cosim: $(CTRL_VVP) $(CTRL_MODEL)
 
-$(CTRL_V): rtl/bgr_ctrl.sv scripts/synth_ctrl.tcl
+$(CTRL_V) $(CTRL_JSON) &: rtl/bgr_ctrl.sv scripts/synth_ctrl.tcl
 	yosys -q -c scripts/synth_ctrl.tcl
 
-$(CTRL_SPICE): $(CTRL_V) scripts/netlist_spice.py
-	$(PYTHON) scripts/netlist_spice.py $(CTRL_V) -o $(CTRL_SPICE)
+$(CTRL_SPICE): $(CTRL_JSON) scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $(CTRL_JSON) -o $(CTRL_SPICE)
 
 # The benches run the routed netlist of the stock flow. Its fill and tap
 # cells are left out of the netlist by the flow, and it has no supply pins.

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# netlist_spice.py   gate netlist to kit-cell SPICE subcircuit
+# netlist_spice.py   yosys JSON netlist to kit-cell SPICE subcircuit
 # ------------------------------------------------------------------------------
 
 import argparse
+import json
 import os
 import re
 import sys
@@ -82,177 +83,75 @@ def read_pin_order(path):
 
 
 # ------------------------------------------------------------------------------
-# Verilog reader
+# JSON netlist reader
 # ------------------------------------------------------------------------------
 
-TOKEN = re.compile(r"""
-      (?P<space>\s+)
-    | (?P<comment>//[^\n]*|/\*.*?\*/)
-    | (?P<attr>\(\*.*?\*\))
-    | (?P<escaped>\\\S+)
-    | (?P<number>\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+|\d+)
-    | (?P<name>[A-Za-z_][A-Za-z0-9_$]*)
-    | (?P<symbol>[()\[\]{};:,.=#])
-    | (?P<operator>[~&|^!+\-*/?<>%])
-    """, re.VERBOSE | re.DOTALL)
+def read_netlist(text):
+    try:
+        netlist = json.loads(text)
+    except ValueError as error:
+        raise NetlistError(f"the netlist is not JSON: {error}")
+    if not isinstance(netlist, dict) or not isinstance(netlist.get("modules"), dict):
+        raise NetlistError("the netlist has no modules")
+    return netlist
 
 
-def tokenize(text):
-    tokens = []
-    position = 0
-    line = 1
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise NetlistError(f"line {line}: cannot parse {text[position:position + 20]!r}")
-        kind = match.lastgroup
-        value = match.group()
-        if kind == "attr":
-            raise NetlistError(f"line {line}: attributes are not supported, write with -noattr")
-        if kind not in ("space", "comment"):
-            if kind == "escaped":
-                kind, value = "name", value[1:]
-            tokens.append((kind, value, line))
-        line += value.count("\n")
-        position = match.end()
-    return tokens
+def is_blackbox(module):
+    attributes = module.get("attributes")
+    value = attributes.get("blackbox", "0") if isinstance(attributes, dict) else "0"
+    return str(value).strip("0") != ""
 
 
-class Parser:
-    def __init__(self, tokens):
-        self.tokens = tokens
-        self.index = 0
-
-    def peek(self):
-        if self.index >= len(self.tokens):
-            return ("end", "", self.tokens[-1][2] if self.tokens else 0)
-        return self.tokens[self.index]
-
-    def take(self, value=None, kind=None):
-        token = self.peek()
-        if token[0] == "end":
-            raise NetlistError("unexpected end of the netlist")
-        if value is not None and token[1] != value:
-            raise NetlistError(f"line {token[2]}: expected {value!r}, found {token[1]!r}")
-        if kind is not None and token[0] != kind:
-            raise NetlistError(f"line {token[2]}: expected a {kind}, found {token[1]!r}")
-        self.index += 1
-        return token
-
-    def range(self):
-        if self.peek()[1] != "[":
-            return None
-        self.take("[")
-        high = int(self.take(kind="number")[1])
-        self.take(":")
-        low = int(self.take(kind="number")[1])
-        self.take("]")
-        return (high, low)
-
-    def reference(self):
-        """A net bit reference: name, name[index], a constant, or a concatenation."""
-        token = self.peek()
-        if token[1] == "{":
-            raise NetlistError(f"line {token[2]}: concatenation {token[1]} is not supported")
-        if token[0] == "number":
-            self.take()
-            return ("const", token[1], token[2])
-        name = self.take(kind="name")[1]
-        if self.peek()[1] == "[":
-            self.take("[")
-            index = int(self.take(kind="number")[1])
-            if self.peek()[1] == ":":
-                raise NetlistError(f"line {token[2]}: part select of {name} is not supported")
-            self.take("]")
-            return ("bit", name, index, token[2])
-        return ("net", name, token[2])
+def field(owner, key, kind, what):
+    value = owner.get(key)
+    if not isinstance(value, kind):
+        raise NetlistError(f"{what} has no {key}")
+    return value
 
 
-def parse_verilog(text):
-    parser = Parser(tokenize(text))
-    modules = []
-    while parser.peek()[0] != "end":
-        parser.take("module")
-        name = parser.take(kind="name")[1]
-        module = {"name": name, "wires": {}, "dirs": {}, "cells": [], "assigns": []}
-        if parser.peek()[1] == "(":
-            parser.take("(")
-            while parser.peek()[1] != ")":
-                parser.take()
-            parser.take(")")
-        parser.take(";")
+def bus_bits(name, entry, what):
+    """Verilog bit names of a port or net, in the order of its bits list."""
+    bits = field(entry, "bits", list, what)
+    if not bits:
+        raise NetlistError(f"{what} has no bits")
+    offset = entry.get("offset", 0)
+    upto = entry.get("upto", 0)
+    if len(bits) == 1 and not offset:
+        return [name], bits
+    indices = range(offset, offset + len(bits))
+    if upto:
+        indices = reversed(indices)
+    return [f"{name}[{index}]" for index in indices], bits
 
-        while parser.peek()[1] != "endmodule":
-            keyword, value, line = parser.peek()
-            if value in ("input", "output", "inout", "wire"):
-                parser.take()
-                width = parser.range()
-                while True:
-                    wire = parser.take(kind="name")[1]
-                    module["wires"][wire] = width
-                    if value != "wire":
-                        module["dirs"][wire] = value
-                    if parser.peek()[1] != ",":
-                        break
-                    parser.take(",")
-                parser.take(";")
-            elif value == "assign":
-                parser.take()
-                left = parser.reference()
-                parser.take("=")
-                right = parser.reference()
-                if parser.peek()[1] != ";":
-                    raise NetlistError(f"line {line}: assign with an expression is not supported")
-                parser.take(";")
-                module["assigns"].append((left, right, line))
-            elif keyword == "name":
-                cell = parser.take()[1]
-                if parser.peek()[1] == "#":
-                    raise NetlistError(f"line {line}: parameters on {cell} are not supported")
-                instance = parser.take(kind="name")[1]
-                parser.take("(")
-                pins = {}
-                while parser.peek()[1] != ")":
-                    parser.take(".")
-                    pin = parser.take(kind="name")[1]
-                    parser.take("(")
-                    pins[pin] = None if parser.peek()[1] == ")" else parser.reference()
-                    parser.take(")")
-                    if parser.peek()[1] == ",":
-                        parser.take(",")
-                    elif parser.peek()[1] != ")":
-                        raise NetlistError(f"line {line}: {instance} needs named pin connections")
-                parser.take(")")
-                parser.take(";")
-                module["cells"].append((cell, instance, pins, line))
-            else:
-                raise NetlistError(f"line {line}: unsupported statement starting with {value!r}")
-        parser.take("endmodule")
-        modules.append(module)
-    return modules
+
+def writer_order(entries):
+    """Names in the order of yosys's Verilog writer, hidden ($) before public."""
+    return sorted(entries, key=lambda name: name if name.startswith("$") else "\\" + name)
+
+
+# Hidden nets and cells are numbered as yosys's Verilog writer numbers them,
+# so the subcircuit uses the names of build/rtl/bgr_ctrl.v.
+def hidden_names(module):
+    nets, cells = module["netnames"], module["cells"]
+    hidden = [("net", name) for name in writer_order(nets) if nets[name].get("hide_name")]
+    hidden += [("cell", name) for name in writer_order(cells) if cells[name].get("hide_name")]
+
+    offset = 0
+    public = [name for name in nets if not nets[name].get("hide_name")]
+    public += [name for name in cells if not cells[name].get("hide_name")]
+    for name in public:
+        if re.fullmatch(r"_\d+_?", name):
+            offset = max(offset, int(name.strip("_")) + 1)
+
+    digits = 1
+    while 10 ** digits < offset + len(hidden):
+        digits += 1
+    return {key: f"_{offset + count:0{digits}d}_" for count, key in enumerate(hidden)}
 
 
 # ------------------------------------------------------------------------------
 # Net naming
 # ------------------------------------------------------------------------------
-
-def bit_key(module, reference, line):
-    kind = reference[0]
-    if kind == "const":
-        raise NetlistError(f"line {line}: constant {reference[1]} on a pin, tie it with a conb cell")
-    name = reference[1]
-    if name not in module["wires"]:
-        raise NetlistError(f"line {line}: undeclared net {name}")
-    width = module["wires"][name]
-    if kind == "bit":
-        index = reference[2]
-        if width is None or not min(width) <= index <= max(width):
-            raise NetlistError(f"line {line}: {name}[{index}] is outside its declaration")
-        return f"{name}[{index}]"
-    if width is not None and width[0] != width[1]:
-        raise NetlistError(f"line {line}: bus {name} connected as a single bit")
-    return name if width is None else f"{name}[{width[0]}]"
-
 
 def spice_node(key):
     node = "n" + re.sub(r"[^A-Za-z0-9_]", "_", key).rstrip("_")
@@ -261,15 +160,24 @@ def spice_node(key):
 
 def build(module, pin_order):
     ports = {verilog: (spice, direction) for spice, verilog, direction in PORTS}
+    for key in ("ports", "cells", "netnames"):
+        for name, entry in field(module, key, dict, "the module").items():
+            if not isinstance(entry, dict):
+                raise NetlistError(f"{key} entry {name} is not a JSON object")
+    renamed = hidden_names(module)
 
     # declared ports must match the subcircuit exactly
     declared = {}
-    for wire, direction in module["dirs"].items():
-        width = module["wires"][wire]
-        bits = [wire] if width is None else [
-            f"{wire}[{index}]" for index in range(min(width), max(width) + 1)]
-        for bit in bits:
-            declared[bit] = direction
+    names = {}
+    for port, entry in module["ports"].items():
+        bits, ids = bus_bits(port, entry, f"port {port}")
+        for bit, net in zip(bits, ids):
+            if not isinstance(net, int):
+                raise NetlistError(f"port {bit} is tied to constant {net}, tie it with a conb cell")
+            if net in names:
+                raise NetlistError(f"ports {names[net]} and {bit} share a net, buffer it in synthesis")
+            declared[bit] = entry.get("direction")
+            names[net] = bit
     if extra := sorted(set(declared) - set(ports)):
         raise NetlistError(f"ports not in the subcircuit: {', '.join(extra)}")
     if missing := sorted(set(ports) - set(declared)):
@@ -278,31 +186,26 @@ def build(module, pin_order):
         if direction != ports[bit][1]:
             raise NetlistError(f"port {bit} is {direction}, expected {ports[bit][1]}")
 
-    # Aliases from plain assigns. Two ports cannot be merged, because the
-    # subcircuit would short two of its pins without a device.
-    alias = {}
-
-    def find(key):
-        while key in alias:
-            key = alias[key]
-        return key
-
-    for left, right, line in module["assigns"]:
-        a = find(bit_key(module, left, line))
-        b = find(bit_key(module, right, line))
-        if a == b:
-            continue
-        if a in ports and b in ports:
-            raise NetlistError(f"line {line}: assign joins ports {a} and {b}, buffer it in synthesis")
-        if a in ports:
-            alias[b] = a
-        else:
-            alias[a] = b
+    # A net keeps its port name, else its first public name, else its number.
+    for hide in (0, 1):
+        for name in writer_order(module["netnames"]):
+            entry = module["netnames"][name]
+            if bool(entry.get("hide_name")) != bool(hide):
+                continue
+            label = renamed.get(("net", name), name)
+            bits, ids = bus_bits(label, entry, f"net {name}")
+            for bit, net in zip(bits, ids):
+                if isinstance(net, int):
+                    names.setdefault(net, bit)
 
     owners = {}
 
-    def node(key):
-        key = find(key)
+    def node(net, where):
+        if isinstance(net, str):
+            raise NetlistError(f"constant {net} on {where}, tie it with a conb cell")
+        if not isinstance(net, int) or net not in names:
+            raise NetlistError(f"{where} is on net {net}, which has no name")
+        key = names[net]
         name = ports[key][0] if key in ports else spice_node(key)
         if owners.setdefault(name, key) != key:
             raise NetlistError(f"nets {owners[name]} and {key} both map to node {name}")
@@ -310,34 +213,43 @@ def build(module, pin_order):
 
     # instances
     lines = []
-    names = set()
-    for cell, instance, pins, line in module["cells"]:
-        if not cell.startswith(PREFIX):
-            raise NetlistError(f"line {line}: {instance} is {cell}, not a {PREFIX} cell")
-        if cell not in pin_order:
-            raise NetlistError(f"line {line}: cell {cell} is not in the kit cell SPICE")
-        short = cell[len(PREFIX):]
-        order = pin_order[cell]
+    instances = set()
+    for cell_name in writer_order(module["cells"]):
+        cell = module["cells"][cell_name]
+        instance = renamed.get(("cell", cell_name), cell_name)
+        kind = field(cell, "type", str, f"cell {instance}")
+        if not kind.startswith(PREFIX):
+            raise NetlistError(f"{instance} is {kind}, not a {PREFIX} cell")
+        if kind not in pin_order:
+            raise NetlistError(f"cell {kind} is not in the kit cell SPICE")
+        if cell.get("parameters"):
+            raise NetlistError(f"parameters on {instance} ({kind}) are not supported")
+        short = kind[len(PREFIX):]
+        order = pin_order[kind]
+        pins = field(cell, "connections", dict, f"cell {instance}")
         for pin in pins:
             if pin not in order or pin in SUPPLY:
-                raise NetlistError(f"line {line}: {cell} has no signal pin {pin} ({instance})")
+                raise NetlistError(f"{kind} has no signal pin {pin} ({instance})")
 
         nodes = []
         for pin in order:
+            bits = pins.get(pin) or []
             if pin in SUPPLY:
                 nodes.append(SUPPLY[pin])
-            elif pins.get(pin) is not None:
-                nodes.append(node(bit_key(module, pins[pin], line)))
+            elif len(bits) == 1:
+                nodes.append(node(bits[0], f"pin {pin} of {instance}"))
+            elif len(bits) > 1:
+                raise NetlistError(f"pin {pin} of {instance} ({kind}) is connected to {len(bits)} bits")
             elif (short, pin) in OPEN_ALLOWED:
-                nodes.append(node(f"{instance}_{pin}_open"))
+                nodes.append(node_open(owners, f"{instance}_{pin}_open"))
             else:
-                raise NetlistError(f"line {line}: pin {pin} of {instance} ({cell}) is unconnected")
+                raise NetlistError(f"pin {pin} of {instance} ({kind}) is unconnected")
 
         name = "x" + re.sub(r"[^A-Za-z0-9_]", "_", instance)
-        if name in names:
-            raise NetlistError(f"line {line}: instance name {name} is not unique")
-        names.add(name)
-        lines.append(" ".join([name] + nodes + [cell]))
+        if name in instances:
+            raise NetlistError(f"instance name {name} is not unique")
+        instances.add(name)
+        lines.append(" ".join([name] + nodes + [kind]))
 
     # Every port must reach a device pin.
     used = {word for text in lines for word in text.split()[1:-1]}
@@ -346,27 +258,37 @@ def build(module, pin_order):
     return lines
 
 
+def node_open(owners, key):
+    name = spice_node(key)
+    if owners.setdefault(name, key) != key:
+        raise NetlistError(f"nets {owners[name]} and {key} both map to node {name}")
+    return name
+
+
 # ------------------------------------------------------------------------------
 # Writer
 # ------------------------------------------------------------------------------
 
-def subcircuit(text, pin_order, top="bgr_ctrl"):
-    modules = {module["name"]: module for module in parse_verilog(text)}
+def subcircuit(netlist, pin_order, top="bgr_ctrl"):
+    modules = {name: module for name, module in netlist["modules"].items()
+               if not (isinstance(module, dict) and is_blackbox(module))}
     if top not in modules:
         raise NetlistError(f"module {top} not found")
     if len(modules) > 1:
         raise NetlistError("the netlist holds more than one module, flatten it")
+    if not isinstance(modules[top], dict):
+        raise NetlistError(f"module {top} is not a JSON object")
     lines = build(modules[top], pin_order)
     ports = " ".join(["VDD", "VSS"] + [spice for spice, _, _ in PORTS])
     return [f".subckt {top} {ports}"] + lines + [f".ends {top}"]
 
 
-def convert(verilog_path, cells_path, spice_path, top="bgr_ctrl"):
+def convert(netlist_path, cells_path, spice_path, top="bgr_ctrl"):
     try:
-        text = Path(verilog_path).read_text()
+        text = Path(netlist_path).read_text()
     except OSError as error:
-        raise NetlistError(f"cannot read {verilog_path}: {error.strerror}")
-    body = subcircuit(text, read_pin_order(cells_path), top)
+        raise NetlistError(f"cannot read {netlist_path}: {error.strerror}")
+    body = subcircuit(read_netlist(text), read_pin_order(cells_path), top)
 
     rule = "* " + "-" * 78
     header = [rule, f"* {Path(spice_path).name}   controller in kit cells, generated", rule, ""]
@@ -379,7 +301,8 @@ def main(argv=None):
     kit = os.environ.get("PDK_ROOT", "")
     default_cells = f"{kit}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     parser = argparse.ArgumentParser(description="Write the controller gate netlist as a SPICE subcircuit.")
-    parser.add_argument("verilog", nargs="?", default="build/rtl/bgr_ctrl.v")
+    parser.add_argument("netlist", nargs="?", default="build/rtl/bgr_ctrl.json",
+                        help="yosys JSON netlist")
     parser.add_argument("-o", "--output", default="build/rtl/bgr_ctrl.spice")
     parser.add_argument("--cells", default=default_cells, help="kit cell SPICE with the pin order")
     args = parser.parse_args(argv)
@@ -388,7 +311,7 @@ def main(argv=None):
         print("netlist_spice: error: PDK_ROOT is not set and --cells is not given", file=sys.stderr)
         return 2
     try:
-        count = convert(args.verilog, args.cells, args.output)
+        count = convert(args.netlist, args.cells, args.output)
     except NetlistError as error:
         print(f"netlist_spice: error: {error}", file=sys.stderr)
         return 1

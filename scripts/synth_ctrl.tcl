@@ -43,3 +43,4 @@ check -assert
 stat -liberty $liberty
 
 write_verilog -noattr -noexpr -nohex -nodec build/rtl/bgr_ctrl.v
+write_json -selected build/rtl/bgr_ctrl.json
