@@ -499,3 +499,17 @@ buffer then starts before the core loop settles, so the 1.2 MOhm stays. A
 detector with hysteresis, or a level that does not approach the minimum
 supply, is needed; the drift, step and vref27 rows stay open on those two
 seeds.
+
+30 Asynchronous bound on the select outputs
+===========================================
+
+The first constraints of the controller bounded every path from hot17, hot52,
+FORCE, en and core_ok to 200 ns with set_max_delay. Before acquisition MEMBER
+follows the comparators through gates alone, and OpenSTA applied the bound to
+that path too and took the output delay of the port off it, so the path read
+-30118 ns of slack (yosys netlist, typical Liberty). The bound now ends at the
+registers, and the path from the comparators to the outputs is timed against
+the 20 ns input delay and the 200 ns output budget like any other port path.
+The routed controller then met both flow rows with 0.115 ns of hold slack at
+the fast corner, after the flow had added 25 delay buffers for hold (flow
+bench).

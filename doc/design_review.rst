@@ -178,9 +178,14 @@ named in the table are described in section 3.
      - The whole bench simulates the yosys netlist without a clock tree,
        while the flow builds one and repairs hold.
      - moderate
-     - Once the flow exists, make builds the routed controller and the
-       whole bench simulates its final netlist.
-     - Open: the controller has not been through the flow.
+     - make runs the controller through the stock OpenROAD flow at its
+       slow and fast corners, with the clock tree and hold repair, and the
+       benches simulate its final netlist in Icarus with unit delays.
+     - whole bench at ff_hot on the routed netlist (nominal die, extracted
+       core): member_ok 1, VREF 1.19964 V, handover_mv at most 0.035.
+       Controller bench (ctrl_sequence) at tt: 0 errors in 120 edges.
+       Controller testbench on the routed netlist, and the flow bench
+       (flow_violations and flow_slack).
    * - DR-18
      - Kit cell netlists carry no junction areas, so ngspice takes 1 to 2 ns
        steps across clock edges and a flip-flop can settle in the wrong

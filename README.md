@@ -47,7 +47,9 @@ gives SIGNOFF PASS.
 | supply_current         | 60 uA            | 25.8 uA (tt)                            | met     |
 | main_typical           | 1.198 to 1.202 V | 1.2004 V (tt)                           | met     |
 | main                   | 1                | 1 at every corner                       | met     |
-| model_agreement, logic_bench, logic_reset, flow_violations, flow_slack | | not built yet | pending |
+| model_agreement, logic_bench, logic_reset | | not built yet | pending |
+| flow_violations        | 0                | 0 (flow bench of this revision)         | met     |
+| flow_slack             | 0 ns             | 0.115 ns, hold at fast (flow bench of this revision) | met |
 | ripple                 | reported         | 9 uV (tt)                               | stretch |
 | drift_typical          | 6 ppm/C          | 5.5 ppm/C (tt seed 6)                   | stretch |
 | handover (own)         | 1 mV             | 0.73 mV (tt)                            | met     |
@@ -83,7 +85,7 @@ bgr_strings, which ip/gen_taps.py types out. The table below lists them.
 | bgr_amp     | Two-stage Kelvin buffer, cascode Miller compensation |
 | bgr_cmp     | Continuous-time comparator with about 4 mV (2 C) of hysteresis; 17 C and 52 C triggers |
 | bgr_startup | Bias generator, kick on VO, VDD and VO detectors, CORE_OK latch, buffer enable BUFEN about 10 us after both detectors |
-| bgr_ctrl    | Controller in rtl/bgr_ctrl.sv, synthesised to sky130_fd_sc_hd and run in Icarus through ngspice d_cosim, behind kit buffer cells on every pin (ip/bgr_ctrl.spice) |
+| bgr_ctrl    | Controller in rtl/bgr_ctrl.sv, placed and routed in sky130_fd_sc_hd by the stock OpenROAD flow (flow/bgr_ctrl, 52 x 52 um), its final netlist run in Icarus through ngspice d_cosim, behind kit buffer cells on every pin (ip/bgr_ctrl.spice) |
 | bgr_analog  | Every analog block, select buses as ports (parent) |
 | bgr_top     | bgr_analog and the controller (parent) |
 
@@ -93,14 +95,16 @@ The production trim routine is the Python package trim/.
 
 The tools needed are on the machine's PATH: `signoff` (the project's sign-off
 command, whose last line SIGNOFF PASS alone means signed off), ngspice with
-its d_cosim code model, yosys, Icarus Verilog, KLayout's Python module and
-python3 with numpy and pytest, and the kit under `$PDK_ROOT`. The make
+its d_cosim code model, yosys, Icarus Verilog, OpenROAD with OpenSTA,
+KLayout and its Python module and python3 with numpy and pytest, the kit
+under `$PDK_ROOT` and the stock OpenROAD flow under `$FLOW_HOME`. The make
 targets are listed below.
 
 | Command            | Action |
 |--------------------|--------|
 | `make`             | Builds the controller and runs the whole macro at the typical corner |
 | `make layout`      | Draws bgr_core into build/layout/bgr_core.gds |
+| `make flow`        | Runs the controller through the stock OpenROAD flow into build/flow (about 1.5 minutes on 2 threads) |
 | `make test`        | Unit tests, the controller testbench, then `signoff run` on signoff/bgr_core.toml and signoff/bgr.toml; fails on SIGNOFF FAIL |
 | `make crossings`   | Short benches and trim at the four crossings of the ranges (outside CI) |
 | `make spread`      | Trim codes of 30 mismatch seeds at each corner (outside CI) |
