@@ -529,3 +529,17 @@ Fitted trips of hot52 (C)       53.0, 51.1   53.4, 51.7   52.7, 50.6
 With the two threshold taps exchanged (the planted fault of the model rows)
 the tt run fits the 17 C comparator at 53.1 and 51.1 C and the 52 C one at
 18.1 and 16.1 C, while the model still agrees within 0.010 mV.
+
+31 Asynchronous bound on the select outputs
+===========================================
+
+The first constraints of the controller bounded every path from hot17, hot52,
+FORCE, en and core_ok to 200 ns with set_max_delay. Before acquisition MEMBER
+follows the comparators through gates alone, and OpenSTA applied the bound to
+that path too and took the output delay of the port off it, so the path read
+-30118 ns of slack (yosys netlist, typical Liberty). The bound now ends at the
+registers, and the path from the comparators to the outputs is timed against
+the 20 ns input delay and the 200 ns output budget like any other port path.
+The routed controller then met both flow rows with 0.115 ns of hold slack at
+the fast corner, after the flow had added 25 delay buffers for hold (flow
+bench).
