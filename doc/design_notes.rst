@@ -91,7 +91,8 @@ slowramp bench (schematic core, ss_cold):
 
 Going from member 1 (01) to member 2 (10) flips both bits of MEMBER, so the
 synthesised controller can show 11 for about 1 ns (the controller testbench
-counts 8 such unit-delay transients in the gate netlist). The RTL never shows
+counts 10 such unit-delay transients in the synthesised and in the routed
+netlist). The RTL never shows
 it. The member tree's member-3 leaves repeat member 2, so the tap is valid
 for that nanosecond, and the VTAP filter removes it. A break-before-make
 register order is the fix.
