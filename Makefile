@@ -121,3 +121,43 @@ spread: rtl layout
 review-runs: rtl layout
 	mkdir -p build/dev
 	$(PYTHON) scripts/review_runs.py --signoff $(SIGNOFF) | tee build/dev/review_runs.log
+
+# ------------------------------------------------------------------------------
+# Model runs outside CI, results recorded in doc/model.rst
+# ------------------------------------------------------------------------------
+.PHONY: model-fits model-dies model-debounce
+
+MODEL_CORNERS = tt ss_cold ff_hot
+MODEL_FITS    = $(MODEL_CORNERS:%=build/model/fit/%.json)
+MODEL_SOURCES = rtl/bgr_model.sv rtl/bgr_ctrl.sv benches/model.py benches/modelfit.py \
+                benches/trimflow.py benches/bgrsim.py benches/measure.py trim/routine.py \
+                trim/design.py $(wildcard ip/*.spice) signoff/bgr.toml signoff/bgr.limits.toml
+SIGNOFF_TRIM ?= build/signoff/bgr/spec/trim
+
+model-fits: $(MODEL_FITS)
+
+# The model bench fits the nominal die at one corner on one core, 10 to 20
+# minutes; make -j2 runs two at a time. The exit status of signoff sim also
+# judges the bench's rows, so the fit is taken once fit_record.py finds that
+# the bench itself completed.
+build/model/fit/%.json: $(MODEL_SOURCES) | rtl layout
+	mkdir -p build/model/fit
+	-$(SIGNOFF) sim signoff/bgr.toml model --corner $* -j 1 --out build/model/fit/$* \
+	  > build/model/fit/$*.log 2>&1
+	tail -n 5 build/model/fit/$*.log
+	$(PYTHON) model/fit_record.py build/model/fit/$* $* $@
+
+model-dies: $(MODEL_FITS)
+	mkdir -p build/model
+	$(PYTHON) model/dies.py --fits build/model/fit --trim $(SIGNOFF_TRIM) --out build/model/dies \
+	  --dies 1000 --jobs 2 > build/model/dies.log 2>&1; status=$$?; cat build/model/dies.log; exit $$status
+
+# The noise deck runs at each trigger temperature and corner on one core,
+# through its own configuration.
+model-debounce: $(MODEL_FITS)
+	mkdir -p build/model
+	$(SIGNOFF) sim scripts/noise.toml va_noise --corner tt,ss_cold,ff_hot --at temp=17,52 -j 1 \
+	  --out build/model/noise > build/model/noise.log 2>&1 || { cat build/model/noise.log; exit 1; }
+	$(PYTHON) model/debounce.py --fits build/model/fit --noise build/model/noise/spec/va_noise \
+	  --out build/model/debounce --jobs 2 > build/model/debounce.log 2>&1; \
+	  status=$$?; cat build/model/debounce.log; exit $$status
