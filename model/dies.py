@@ -33,15 +33,9 @@ GRID = list(range(-20, 86))
 INSERTIONS = (27, 70)
 BELOW = {"hot17": 0, "hot52": 1}
 
-# ------------------------------------------------------------------------------
-# Rows
-# ------------------------------------------------------------------------------
-# Limits of signoff/bgr.limits.toml, repeated here to count the dies that meet
-# them. The stretch row holds at tt only.
-ROWS = [("drift", "drift_ppm", None, 12.0, None),
-        ("step", "step_mv", None, 0.4, None),
-        ("vref27", "vref27_v", 1.198, 1.202, None),
-        ("drift_typical (stretch)", "drift_ppm", None, 6.0, "tt")]
+# The rows whose limits the dies are counted against
+LIMITS = os.path.join(ROOT, "signoff", "bgr.limits.toml")
+ROW_NAMES = ("drift", "step", "vref27", "drift_typical")
 
 
 # ------------------------------------------------------------------------------
@@ -238,7 +232,7 @@ def compile_bench(folder):
         raise SpreadError("iverilog failed, see %s/iverilog.log" % folder)
 
 
-def run_corner(corner, fit, runs, count, out):
+def run_corner(corner, fit, runs, count, out, rows):
     folder = os.path.abspath(os.path.join(out, corner))
     os.makedirs(folder, exist_ok=True)
     sigma = spread.sigmas(runs, fit["parameters"])
@@ -296,12 +290,12 @@ def run_corner(corner, fit, runs, count, out):
         names = sorted(next(iter(figures.values())))
         for name in names:
             report["summary"][name] = spread.summary([f[name] for f in figures.values()], name)
-    for row, name, low, high, only in ROWS:
-        if only and only != corner:
+    for row in rows:
+        if row["corners"] and corner not in row["corners"]:
             continue
-        met = spread.passing([f[name] for f in figures.values()], low, high) if figures else 0
-        report["rows"].append({"row": row, "figure": name, "min": low, "max": high, "met": met,
-                               "of": count})
+        values = [f[row["figure"]] for f in figures.values()]
+        met = spread.passing(values, row["min"], row["max"]) if figures else 0
+        report["rows"].append(dict(row, met=met, of=count))
     with open(os.path.join(folder, "report.json"), "w") as handle:
         json.dump(report, handle, indent=1, sort_keys=True)
     with open(os.path.join(folder, "dies.json"), "w") as handle:
@@ -354,9 +348,14 @@ def print_report(report, runs, trim_folder):
                 style % (found[k] * scale) for k in ("mean", "sigma", "min", "max", "p99")) + (unit,)))
     print("%-24s %-24s %s" % ("row", "limit", "dies that meet it (refused dies count as missing it)"))
     for row in report["rows"]:
-        limit = ("%g to %g" % (row["min"], row["max"]) if row["min"] is not None
-                 else "at most %g" % row["max"])
-        print("%-24s %-24s %d of %d (%.1f%%)" % (row["row"], limit, row["met"], row["of"],
+        if row["min"] is not None and row["max"] is not None:
+            limit = "%g to %g" % (row["min"], row["max"])
+        elif row["max"] is not None:
+            limit = "at most %g" % row["max"]
+        else:
+            limit = "at least %g" % row["min"]
+        print("%-24s %-24s %d of %d (%.1f%%)" % (row["row"] + (" (stretch)" if row["stretch"] else ""),
+                                                 limit, row["met"], row["of"],
                                                  100.0 * row["met"] / row["of"]))
 
 
@@ -371,6 +370,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     corners = args.corners.split(",")
+    rows = spread.trim_rows(LIMITS, ROW_NAMES)
     inputs = {}
     for corner in corners:
         if corner not in SEEDS:
@@ -380,7 +380,7 @@ def main(argv=None):
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {corner: pool.submit(run_corner, corner, inputs[corner][0], inputs[corner][1],
-                                       args.dies, args.out) for corner in corners}
+                                       args.dies, args.out, rows) for corner in corners}
         reports = {corner: future.result() for corner, future in futures.items()}
     for corner in corners:
         print_report(reports[corner], inputs[corner][1], args.trim)

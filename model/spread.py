@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import tomllib
 
 import numpy
 
@@ -185,3 +186,28 @@ def passing(values, low=None, high=None):
     if high is not None:
         ok &= values <= high
     return int(ok.sum())
+
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+
+def trim_rows(path, names):
+    """Limits of the named rows of the trimmed accuracy: figure, min, max, corners."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpreadError("limits file %s: %s" % (path, error))
+    rows = {row.get("name"): row for row in table.get("spec", [])}
+    result = []
+    for name in names:
+        row = rows.get(name)
+        if row is None:
+            raise SpreadError("limits file %s has no row %s" % (path, name))
+        if "min" not in row and "max" not in row:
+            raise SpreadError("row %s has no limit" % name)
+        result.append({"row": name, "figure": row["figure"].split(".", 1)[-1], "min": row.get("min"),
+                       "max": row.get("max"), "corners": row.get("corners"),
+                       "stretch": bool(row.get("stretch", False))})
+    return result

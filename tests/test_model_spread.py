@@ -156,3 +156,27 @@ def test_passing_counts_inclusive_limits():
     assert spread.passing(values[::-1], 1.198, 1.202) == 3
     with pytest.raises(SpreadError):
         spread.passing([1.0, float("inf")], None, 2.0)
+
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+
+def test_trim_rows_known_answer():
+    rows = spread.trim_rows(CASES / "model_limits.toml", ["vref27", "drift_typical", "drift"])
+    assert [row["row"] for row in rows] == ["vref27", "drift_typical", "drift"]
+    assert rows[0] == {"row": "vref27", "figure": "vref27_v", "min": 1.198, "max": 1.202,
+                       "corners": None, "stretch": False}
+    assert (rows[1]["max"], rows[1]["corners"], rows[1]["stretch"]) == (6, ["tt"], True)
+    assert (rows[2]["figure"], rows[2]["min"], rows[2]["max"]) == ("drift_ppm", None, 12)
+
+
+@pytest.mark.parametrize("name, rows", [
+    ("model_limits.toml", ["step"]),                     # row missing
+    ("model_limits.toml", ["vref27_untrimmed"]),         # row without a limit
+    ("model_limits_garbled.toml", ["drift"]),
+    ("no_such_limits.toml", ["drift"]),
+])
+def test_trim_rows_refuse_bad_input(name, rows):
+    with pytest.raises(SpreadError):
+        spread.trim_rows(CASES / name, rows)

@@ -105,6 +105,9 @@ targets are listed below.
 | `make crossings`   | Short benches and trim at the four crossings of the ranges (outside CI) |
 | `make spread`      | Trim codes of 30 mismatch seeds at each corner (outside CI) |
 | `make review-runs` | The design-review runs of doc/design_review.rst (outside CI) |
+| `make model-fits`  | Fits the real-number model at each corner with the model bench (outside CI) |
+| `make model-dies`  | Trim and full-range sweeps of 1000 model dies a corner, after a sign-off run (outside CI) |
+| `make model-debounce` | Member debounce and FORCE in the model, with noise on VA from a .noise run (outside CI) |
 
 `.ci/run` installs what it uses, sets up a Python environment and calls
 `make test`.
@@ -114,3 +117,4 @@ targets are listed below.
 - doc/datasheet.rst, the datasheet of the macro
 - doc/design_review.rst, the review findings and the runs that cover them
 - doc/design_notes.rst, design failures met and their fixes
+- doc/model.rst, the runs that the real-number model carries
