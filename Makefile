@@ -154,7 +154,7 @@ model-dies: $(MODEL_FITS)
 
 # The noise deck runs at each trigger temperature and corner on one core,
 # through its own configuration.
-model-debounce: $(MODEL_FITS)
+model-debounce: $(MODEL_FITS) | layout
 	mkdir -p build/model
 	$(SIGNOFF) sim scripts/noise.toml va_noise --corner tt,ss_cold,ff_hot --at temp=17,52 -j 1 \
 	  --out build/model/noise > build/model/noise.log 2>&1 || { cat build/model/noise.log; exit 1; }

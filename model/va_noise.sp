@@ -33,8 +33,8 @@ optran 1 1 1 100n 100u 0
 * Comparator inputs, member 1 active
 * ------------------------------------------------------------------------------
 * signoff runs the deck at each trigger temperature. Each output is one noise
-* run from 1 Hz to 10 MHz, far above the comparator's bandwidth, and its
-* spectrum is written out to be integrated to lower limits.
+* run from 1 Hz to 10 MHz, and its spectrum is written out to be integrated to
+* lower limits. The selects start at member 0 and are moved to member 1.
 alterparam pcode=16
 alterparam fcode=12
 reset
