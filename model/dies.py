@@ -57,8 +57,10 @@ def load_fit(path):
 
 
 def include_files(fit, folder):
-    overrides = ",\n".join("        .%s(%.12e)" % (name, value)
-                           for name, value in sorted(fit["parameters"].items()))
+    # VREF shows the VTAP filter state every microsecond, which the dwell of
+    # every step of these benches covers many times over.
+    values = dict(fit["parameters"], VTAP_UPDATE=1000.0)
+    overrides = ",\n".join("        .%s(%.12e)" % (name, value) for name, value in sorted(values.items()))
     with open(os.path.join(folder, "fit_parameters.svh"), "w") as handle:
         handle.write(overrides + "\n")
     with open(os.path.join(folder, "fit_supply.svh"), "w") as handle:

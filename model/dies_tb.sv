@@ -18,6 +18,7 @@ module dies_tb;
     localparam int  LAST         = 8500;
     localparam real FINE_DWELL   = 20000.0;     // ns
     localparam real COARSE_DWELL = 10000.0;
+    localparam real SETTLE       = 40000.0;     // 16 VTAP time constants
 
     real        vdd = SUPPLY, vss = 0.0, vref;
     logic       en = 1'bx, clk = 1'b0;
@@ -76,10 +77,10 @@ module dies_tb;
         for (int which = 0; which < 3; which++) begin
             force_member(which);
             dut.temperature = INSERTION_LOW;
-            #10;
+            #(SETTLE);
             $display("reading %0d %0d %0d %.9f", die, which, int'(INSERTION_LOW), vref);
             dut.temperature = INSERTION_HIGH;
-            #10;
+            #(SETTLE);
             $display("reading %0d %0d %0d %.9f", die, which, int'(INSERTION_HIGH), vref);
         end
         force_sel = 2'd0;
@@ -90,7 +91,7 @@ module dies_tb;
             force_member(which);
             for (int k = 0; k <= SPAN; k++) begin
                 dut.temperature = LOW + k;
-                #10;
+                #(SETTLE);
                 $display("forced %0d %0d %0d %.9f", die, which, int'(LOW) + k, vref);
             end
         end

@@ -53,8 +53,10 @@ module bgr_model #(
     parameter real VDD_MIN        = 1.50,
     parameter real CORE_OK_DELAY  = 25000.0,
 
-    // VTAP low-pass in ns (500 kOhm and 5 pF)
-    parameter real VTAP_TAU       = 2500.0
+    // VTAP low-pass in ns (500 kOhm and 5 pF), and the interval at which
+    // VREF shows its state
+    parameter real VTAP_TAU       = 2500.0,
+    parameter real VTAP_UPDATE    = 100.0
 ) (
     input  real        VDD,
     input  real        VSS,
@@ -72,7 +74,6 @@ module bgr_model #(
 );
 
     localparam real CENTRE = 35.0;
-    localparam real UPDATE = 100.0;
 
     // Die temperature in C, set by the testbench. The error terms stand for
     // one die's mismatch and the noise at VA, and are zero on the nominal die.
@@ -210,17 +211,26 @@ module bgr_model #(
     end
 
     // Both halves of a member change pass the VTAP low-pass, so a glitch on
-    // the selects moves VREF only by its share of one time constant. VTAP is
-    // held at VSS while the macro is off, and has settled by CORE_OK.
-    real vtap = 0.0;
+    // the selects moves VREF only by its share of one time constant. The
+    // filter state is advanced exactly at every change of its input, and
+    // VREF shows it every VTAP_UPDATE. VTAP is held at VSS while the macro
+    // is off, and has settled by CORE_OK.
+    real     vtap_start = 0.0, vtap_target = 0.0;
+    realtime vtap_time  = 0.0;
 
-    always #(UPDATE) begin
-        if (!powered)
-            vtap = 0.0;
-        else
-            vtap = vtap + (vref_settled - vtap) * (1.0 - $exp(-UPDATE / VTAP_TAU));
+    function automatic real vtap_now();
+        return vtap_target + (vtap_start - vtap_target) * $exp(-($realtime - vtap_time) / VTAP_TAU);
+    endfunction
+
+    always @(vref_settled or powered) begin
+        vtap_start  = powered ? vtap_now() : 0.0;
+        vtap_time   = $realtime;
+        vtap_target = powered ? vref_settled : 0.0;
     end
 
-    always @* VREF = VSS + vtap;
+    always begin
+        VREF = VSS + vtap_now();
+        #(VTAP_UPDATE);
+    end
 
 endmodule
