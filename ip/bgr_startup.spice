@@ -72,11 +72,14 @@ xvhn  vhb vh  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 * ------------------------------------------------------------------------------
 * The branch conducts only once VDD covers a VSG, a VGS and the drop on xsdr,
 * and its sink caps it at 0.25 uA. Without bias the sink is off, so vs stays
-* low. The core loop rings for about 90 us when it starts to regulate (near
-* 1.45 V at ss_cold), so the level sits above that and the buffer never sees it.
+* low. The level must trail the core loop's settling (the loop rings for about
+* 90 us when it starts to regulate) and stay clear of the 1.62 V minimum
+* supply, where a level within 80 mV left the operating point without a clear
+* state. A low-VT diode and a larger PTAT drop on xsdr narrow its spread to
+* 1.51 V at ss_cold and 1.31 V at ff_hot.
 xsdp  sp  sp  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror unit, diode
-xsdn  sp  sp  sn  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode, as xdn
-xsdr  sn  sn2 VSS sky130_fd_pr__res_high_po w=0.35 l=1200                                      $ about 1.2 MOhm
+xsdn  sp  sp  sn  VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=16 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low VT, strong inversion, small drift over corners
+xsdr  sn  sn2 VSS sky130_fd_pr__res_high_po w=0.35 l=2100                                      $ about 2.1 MOhm, PTAT drop lifts the hot level
 xsds  sn2 vn  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ half of xbn1, 0.25 uA limit
 xspm  vs  sp  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror unit
 xsref vs  vn  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ about 0.125 uA reference
