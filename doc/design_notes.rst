@@ -85,6 +85,8 @@ slowramp bench (schematic core, ss_cold):
   ss_cold and 0.63% at ff_hot on the 1 ms ramp, and the enstart bench at
   most 0.31%. The VDD detector level lies only about 80 mV below the 1.62 V
   minimum supply at ss_cold, which costs the operating points of note 29.
+  The detector of note 29 (1.51 V at ss_cold, 1.31 V at ff_hot) replaces
+  this one.
 
 7 Member 3 for one gate delay at gate level (open)
 ==================================================
@@ -499,6 +501,69 @@ buffer then starts before the core loop settles, so the 1.2 MOhm stays. A
 detector with hysteresis, or a level that does not approach the minimum
 supply, is needed; the drift, step and vref27 rows stay open on those two
 seeds.
+
+A detector with hysteresis was tried first. The lower three quarters of
+xsdr were shorted by an NMOS switch once vs was high, first driven from vs
+itself and then from a buffered copy of it. Driven from vs, the switch
+already conducted below the level and the DC sweeps of the detector jumped
+between states. Driven from the buffer, the detector held about 95 mV of
+hysteresis at tt, but its rising level was unchanged, and seed 3 still fell
+back to a transient operating point at -20 C, this time with BUFEN low and
+VREF near 0 V, because the transient fallback ends before the BUFEN delay has
+run out. The hysteresis was dropped.
+
+The level itself was then moved. At the level, the pmos diode of the
+detector branch spreads by about 280 mV between ss_cold and ff_hot, the nmos
+diode by about 50 mV, and the drop on xsdr grows by a factor of 1.6 from
+ss_cold to ff_hot, because the bias current is PTAT. A low-VT nmos diode
+(w=0.84, l=16, four times the area of the old one) and a 2.1 MOhm xsdr give
+more of the level to the PTAT drop. The table gives the rising level (vs at
+half of VDD) from DC sweeps of bgr_startup alone (schematic, mismatch off).
+
+==============  ===========  ===========  ===========
+Detector        ss_cold      tt           ff_hot
+==============  ===========  ===========  ===========
+1.2 MOhm        1.550 V      1.408 V      1.278 V
+Low-VT, 2.1 M   1.510 V      1.398 V      1.305 V
+==============  ===========  ===========  ===========
+
+Over ten mismatch seeds of bgr_startup alone at ss_cold the new level lies
+between 1.475 and 1.548 V, and vs is at least 1.468 V at a 1.62 V supply,
+against 1.55 to 1.59 V and 1.29 V for the 1.2 MOhm detector. The buffer now
+starts later at ff_hot, after VO has settled, and earlier at ss_cold.
+
+The trim decks of member 0 for ss_cold seeds 3 and 8, copied from the last
+sign-off run with the new bgr_startup in their netlist (extracted core),
+converge at every point from -20 to 30 C with no transient fallback. Seed 3
+reads 1.19951 to 1.20002 V and seed 8 reads 1.19978 to 1.20035 V.
+Their insertion decks converge as well and read as before within 1 nV, so
+the codes of those dies do not change.
+The table gives the development runs of this revision (``signoff sim``,
+extracted core, the other blocks schematic).
+
+==============================  ===========  ===========  ===========
+Row                             ss_cold      tt           ff_hot
+==============================  ===========  ===========  ===========
+startup_slow                    0.042%       0.024%       0.019%
+startup_slow_overshoot          0.66%        0.30%        0.064%
+startup_en                      0.018%       0.0042%      0.0004%
+startup_en_overshoot            0.31%        0.095%       0.19%
+==============================  ===========  ===========  ===========
+
+The slow-ramp overshoot at ss_cold rose from 0.10% to 0.66%, because the
+buffer now starts while the core loop still rings.
+
+At ss_cold the loop bench gives 57.6 degrees for the core amplifier, and the
+psrr bench gives 56.6 dB at 1 kHz, 26.6 dB at 1 MHz and VREF from 1.130 to
+1.271 V over the LEVEL codes. The whole bench at ss_cold reads 0.0029%
+error at 60 us after the 10 us ramp, 0.022% overshoot and member_ok 1 on the
+nominal die, and the same rows are met on the two seeded dies. The psrr
+bench still falls back to a transient operating point at ss_cold, but only
+for LEVEL 0, with the same VREF (1.13039 V) as with the 1.2 MOhm detector
+and also without the kit's compatibility mode, so the detector is not its
+cause. The full trim run at ss_cold and the member 1 and 2 sweeps of seeds 3
+and 8 have not been run on this revision.
+
 30 Real-number model fitted at each corner
 ==========================================
 
