@@ -65,9 +65,11 @@ of about 8 uA raises VO out of the core's zero-current state and is released
 near 1.0 V. CORE_OK is latched once VO is above about 1.0 V and the core
 amplifier's inputs have crossed. The buffer is enabled about 10 us after the
 VDD and VO detectors, and VTAP is held at VSS until then, so VREF rises
-through the VTAP filter without overshoot. The VDD detector trips near 1.54 V
-at ss_cold, above the supply at which the core loop starts to regulate, so a
-slow supply ramp does not carry the core loop's settling to VREF.
+through the VTAP filter without overshoot. The VDD detector trips near
+1.51 V at ss_cold, 1.40 V at tt and 1.31 V at ff_hot, above the supply at
+which the core loop starts to regulate and about 110 mV below the 1.62 V
+minimum supply, so a slow supply ramp carries little of the core loop's
+settling to VREF.
 
 3.3 Production trim
 -------------------
