@@ -555,14 +555,15 @@ buffer now starts while the core loop still rings.
 
 At ss_cold the loop bench gives 57.6 degrees for the core amplifier, and the
 psrr bench gives 56.6 dB at 1 kHz, 26.6 dB at 1 MHz and VREF from 1.130 to
-1.271 V over the LEVEL codes. The whole bench at ss_cold reads 0.0029%
-error at 60 us after the 10 us ramp, 0.022% overshoot and member_ok 1 on the
-nominal die, and the same rows are met on the two seeded dies. The psrr
-bench still falls back to a transient operating point at ss_cold, but only
-for LEVEL 0, with the same VREF (1.13039 V) as with the 1.2 MOhm detector
-and also without the kit's compatibility mode, so the detector is not its
-cause. The full trim run at ss_cold and the member 1 and 2 sweeps of seeds 3
-and 8 have not been run on this revision.
+1.271 V over the LEVEL codes. The whole bench at ss_cold reads 0.0029% error
+at 60 us after the 10 us ramp, 0.022% overshoot and member_ok 1 on the
+nominal die, and the same rows are met on the two seeded dies. At tt and
+ff_hot the whole bench meets every row as well (0.041% and 0.00002% error,
+member_ok 1 on all six dies). The psrr bench still falls back to a transient
+operating point at ss_cold, but only for LEVEL 0, with the same VREF (1.13039
+V) as with the 1.2 MOhm detector and also without the kit's compatibility
+mode, so the detector is not its cause. The full trim run at ss_cold and the
+member 1 and 2 sweeps of seeds 3 and 8 have not been run on this revision.
 
 30 Real-number model fitted at each corner
 ==========================================
