@@ -230,6 +230,11 @@ netlist replaces the schematic in every bench.
 10 Open rows
 ============
 
-The rows that stay open are those on signoff/pending, with their reason and
-best figure. The README's results table lists them with the figures of the
-same run.
+Two items stay on the pending list after the sign-off run of commit 7b73a3f.
+The trim routine's predicted composite curve differs from the trimmed sweeps
+by up to 0.37 mV at tt against the project's own 0.15 mV (predict_curve),
+because one set of curvature constants serves every corner (design notes,
+note 11). The trimmed rows are judged on the transistor sweeps and are met,
+and the predicted step at the triggers is met. The supply rejection run at LEVEL 0 and ss_cold reaches its
+operating point only by ngspice's transient fallback, although its figures
+are met (design notes, note 29).

@@ -472,8 +472,8 @@ every corner. The predicted drift of these
 runs is 4.2 to 6.7 ppm/C. STEP2 reaches 0 at ff_hot, so that code has the
 least margin.
 
-29 Operating points that fell back to a transient (open)
-========================================================
+29 Operating points that fell back to a transient
+=================================================
 
 In the first sign-off run after note 12 the trimmed sweeps of two seeds
 (tt seed 7 at 75 C, member 2, and ss_cold seed 8 from -20 C, member 1)
@@ -565,6 +565,13 @@ operating point at ss_cold, but only for LEVEL 0, with the same VREF (1.13039
 V) as with the 1.2 MOhm detector and also without the kit's compatibility
 mode, so the detector is not its cause. The full trim run at ss_cold and the
 member 1 and 2 sweeps of seeds 3 and 8 have not been run on this revision.
+
+In the clean-clone sign-off run of commit 7b73a3f every trimmed sweep of the
+24 seeds converged, ss_cold seeds 3 and 8 included (3.0 and 2.6 ppm/C,
+0.19 and 0.20 mV worst step), and the drift, step and vref27 rows are met at
+every corner. The psrr bench's operating point at LEVEL 0 and ss_cold still
+converges only by the transient fallback, which stays on the pending list as
+an own row.
 
 30 Real-number model fitted at each corner
 ==========================================

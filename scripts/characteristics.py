@@ -71,14 +71,16 @@ def statuses(path):
         items = report["checks"]["spec"]["items"]
     except KeyError:
         raise TableError("%s has no spec items" % path)
-    return {item["name"]: item["status"] for item in items}, report.get("verdict", "")
+    # a failed row on the pending list is open
+    return ({item["name"]: "open" if item.get("pending") and item["status"] != "pass" else item["status"]
+             for item in items}, report.get("verdict", ""))
 
 
 def printed(run, bench, name, corner):
     """Figures a command bench printed at one corner, over its samples.
 
-    Stands in where a row has no judged value, for example when some seeds
-    stopped; returns (values, number of runs)."""
+    Stands in where a row could not be judged because some runs stopped;
+    returns (values, runs that printed it, runs)."""
     logs = sorted(glob.glob(os.path.join(run, "spec", bench, corner, "command.log"))
                   + glob.glob(os.path.join(run, "spec", bench, "%s_sample_*" % corner, "command.log")))
     found, runs = [], 0
@@ -135,6 +137,8 @@ def table(config, run):
                 cells.append("")
             elif judged:
                 cells.append(worst(row, judged))
+            elif status.get(row["name"]) != "error":
+                cells.append("")
             else:
                 found, runs, total = printed(run, bench, row["figure"].split(".", 1)[1], corner)
                 cells.append("%s (%d of %d runs)" % (worst(row, found), runs, total)

@@ -25,33 +25,36 @@ step at each handover. The production trim reads all three forced members at
 ## 1 Results
 
 The table gives the figures of `signoff run signoff/bgr.toml` as run by
-`.ci/run` in a clean clone of commit 5cf597d (SIGNOFF OPEN, 31 minutes on 8
-cores). bgr_core is its extracted layout (capacitance only)
-wherever it appears; the other blocks are schematics with junction areas and
-estimated wire loads, and the controller's gate netlist runs in Icarus through
-d_cosim. Mismatch rows cover 8 fixed seeds at each corner.
-signoff/bgr_core.toml (DRC, LVS, the core-alone row and the layout fault)
-gives SIGNOFF PASS.
+`.ci/run` in a clean clone of commit 7b73a3f (SIGNOFF OPEN, 59 minutes on 8
+cores for the whole of `.ci/run`). bgr_core is its extracted layout
+(capacitance only) wherever it appears; the other blocks are schematics with
+junction areas and estimated wire loads, and the routed controller's final
+netlist runs in Icarus through d_cosim. Mismatch rows cover 8 fixed seeds at
+each corner. The model rows compare the real-number model, fitted at the
+corner, with that netlist. signoff/bgr_core.toml (DRC, LVS, the core-alone
+row and the layout fault) gives SIGNOFF PASS. doc/datasheet.rst lists every
+row at every corner.
 
 | Row                    | Limit            | Worst figure                            | State   |
 |------------------------|------------------|-----------------------------------------|---------|
-| drift                  | 12 ppm/C         | 2.1 to 9.1 ppm/C on 22 trimmed seeds (ff_hot 5.1 to 9.1); ss_cold seeds 3 and 8 stop on an operating point | pending |
-| step                   | 0.4 mV           | 0.23 mV (tt, ff_hot) on the trimmed seeds | pending |
-| vref27                 | 1.198 to 1.202 V | 1.1994 to 1.2005 V on the trimmed seeds | pending |
+| drift                  | 12 ppm/C         | 9.07 ppm/C (ff_hot); 5.49 tt, 5.25 ss_cold | met  |
+| step                   | 0.4 mV           | 0.23 mV (ff_hot)                        | met     |
+| vref27                 | 1.198 to 1.202 V | 1.1994 to 1.2005 V                      | met     |
 | psrr_1k                | 45 dB            | 56.6 dB (ss_cold)                       | met     |
 | psrr_1m                | 20 dB            | 21.0 dB (ff_hot)                        | met     |
 | amp_pm                 | 50 degrees       | 57.6 degrees (ss_cold, core loop)       | met     |
 | startup                | 0.1%             | 0.041% (tt)                             | met     |
 | startup_overshoot      | 1%               | 0.051% (tt)                             | met     |
-| startup_slow           | 0.1%             | 0.024% (ss_cold)                        | met     |
+| startup_slow           | 0.1%             | 0.042% (ss_cold)                        | met     |
 | supply_current         | 60 uA            | 25.8 uA (tt)                            | met     |
 | main_typical           | 1.198 to 1.202 V | 1.2004 V (tt)                           | met     |
 | main                   | 1                | 1 at every corner                       | met     |
-| logic_bench            | 0 failures       | 0 on the RTL and the gate netlist (`signoff sim`, not yet in a whole run) | met |
-| logic_reset            | 0 unknown outputs | 0 on the RTL and the gate netlist (`signoff sim`, not yet in a whole run) | met |
-| flow_violations        | 0                | 0 (flow bench of this revision)         | met     |
-| flow_slack             | 0 ns             | 0.115 ns, hold at fast (flow bench of this revision) | met |
-| ripple                 | reported         | 9 uV (tt)                               | stretch |
+| model_agreement        | 0.3 mV           | 0.011 mV (ff_hot)                       | met     |
+| logic_bench            | 0 failures       | 0 on the RTL and the synthesised netlist | met    |
+| logic_reset            | 0 unknown outputs | 0 on the RTL and the synthesised netlist | met   |
+| flow_violations        | 0                | 0                                       | met     |
+| flow_slack             | 0 ns             | 0.115 ns (hold, fast corner)            | met     |
+| ripple                 | reported         | 8 uV (tt)                               | stretch |
 | drift_typical          | 6 ppm/C          | 5.5 ppm/C (tt seed 6)                   | stretch |
 | handover (own)         | 1 mV             | 0.73 mV (tt)                            | met     |
 | main_seeded (own)      | 1                | 1 on seeds 1 and 2 at every corner      | met     |
@@ -59,19 +62,24 @@ gives SIGNOFF PASS.
 | ctrl_sequence (own)    | 0 errors         | 0 in 120 edges, every corner            | met     |
 | predict_curve (own)    | 0.15 mV          | 0.37 mV (tt seed 5)                     | pending |
 | predict_step (own)     | 0.10 mV          | 0.064 mV (tt seed 2)                    | met     |
-| startup_slow_overshoot (own) | 1%         | 0.63% (ff_hot)                          | met     |
+| startup_slow_overshoot (own) | 1%         | 0.66% (ss_cold)                         | met     |
 | startup_en (own)       | 0.1%             | 0.018% (ss_cold)                        | met     |
 | startup_en_overshoot (own) | 1%           | 0.31% (ss_cold)                         | met     |
-| psrr_vref_op (own)     | 1.10 to 1.30 V   | 1.127 to 1.271 V                        | met     |
+| psrr_vref_op (own)     | 1.10 to 1.30 V   | 1.127 to 1.272 V                        | met     |
+| model_trip17 (own)     | 14 to 20 C       | 15.56 to 18.49 C                        | met     |
+| model_trip52 (own)     | 49 to 55 C       | 50.54 to 53.43 C                        | met     |
 
-The forced handovers move VREF by the steady step between members at the
-corner temperature (0.49 mV at tt, 1.7 mV at ss_cold, 3.1 to 4.6 mV at
-ff_hot) and no more than 0.73 mV beyond it. The drift, step and vref27 rows
-are open on two ss_cold seeds whose member 0 sweep stops on an operating point
-that ngspice reaches only by its transient fallback, and the psrr bench's
-operating point at ss_cold converges the same way (design note 29). Only a run whose last line is SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list,
-signoff/pending, which also names every part not built yet.
+The three planted faults of the configuration (core amplifier inputs
+exchanged, comparator threshold taps exchanged, debounce count one short)
+each turn their row from pass to fail, and the layout fault of the core does
+the same in signoff/bgr_core.toml. The forced handovers move VREF by the
+steady step between members at the corner temperature (0.49 mV at tt, 1.7 mV
+at ss_cold, 3.1 to 4.6 mV at ff_hot) and no more than 0.73 mV beyond it.
+predict_curve stays open (design note 11), and the psrr bench's operating
+point at LEVEL 0 and ss_cold still converges only by ngspice's transient
+fallback (design note 29, an own pending row). Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on the pending list, signoff/pending.
 
 ## 2 Blocks
 
@@ -90,7 +98,10 @@ bgr_strings, which ip/gen_taps.py types out. The table below lists them.
 | bgr_analog  | Every analog block, select buses as ports (parent) |
 | bgr_top     | bgr_analog and the controller (parent) |
 
-The production trim routine is the Python package trim/.
+The production trim routine is the Python package trim/. rtl/bgr_model.sv is
+the real-number model of the macro, with the macro's pins, the member curves,
+string ratios and comparator levels as parameters that the model bench fits
+at each corner, and the controller RTL inside.
 
 ## 3 Use
 
@@ -114,6 +125,7 @@ targets are listed below.
 | `make model-fits`  | Fits the real-number model at each corner with the model bench (outside CI) |
 | `make model-dies`  | Trim and full-range sweeps of 1000 model dies a corner, after a sign-off run (outside CI) |
 | `make model-debounce` | Member debounce and FORCE in the model, with noise on VA from a .noise run (outside CI) |
+| `make datasheet COMMIT=...` | Plots and row table of doc/datasheet.rst from the last sign-off run (needs matplotlib, requirements-doc.txt) |
 
 `.ci/run` installs what it uses, sets up a Python environment and calls
 `make test`.
