@@ -150,10 +150,10 @@ named in the table are described in section 3.
        core-alone row.
      - fault_layout (shorted R3 segment) is caught by core_vo in
        signoff/bgr_core.toml, fault_circuit (SA and SB exchanged) by
-       psrr_vref_op. fault_logic (debounce count one short) is aimed at
-       logic_bench and was shown on a patched copy outside a whole run. The
-       threshold-tap fault and its fitted-trip row need the model and are not
-       built.
+       psrr_vref_op, fault_circuit_model (threshold taps exchanged) by
+       model_trip17 (fitted trips 53.1 and 51.1 C at tt), and fault_logic
+       (debounce count one short) by logic_bench, in the clean-clone
+       sign-off run of commit 7b73a3f.
    * - DR-15
      - A step is the difference of two predicted curves, so 0.15 mV a curve
        allows 0.30 mV of step error, and the step total reaches 0.41 to
@@ -185,8 +185,10 @@ named in the table are described in section 3.
      - make runs the controller through the stock OpenROAD flow at its
        slow and fast corners, with the clock tree and hold repair, and the
        benches simulate its final netlist in Icarus with unit delays.
-     - whole bench at ff_hot on the routed netlist (nominal die, extracted
-       core): member_ok 1, VREF 1.19964 V, handover_mv at most 0.035.
+     - whole bench on the routed netlist at every corner in the
+       clean-clone sign-off run of commit 7b73a3f (main and main_seeded
+       met), and before it at ff_hot alone (nominal die, extracted core):
+       member_ok 1, VREF 1.19964 V, handover_mv at most 0.035.
        Controller bench (ctrl_sequence) at tt: 0 errors in 120 edges.
        Controller testbench on the routed netlist, and the flow bench
        (flow_violations and flow_slack).
