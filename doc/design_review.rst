@@ -151,7 +151,8 @@ named in the table are described in section 3.
      - fault_layout (shorted R3 segment) is caught by core_vo in
        signoff/bgr_core.toml, fault_circuit (SA and SB exchanged) by
        psrr_vref_op, fault_circuit_model (threshold taps exchanged) by
-       model_trip17 (fitted trips 53.1 and 51.1 C at tt), and fault_logic
+       model_trip17 (fitted trips 50.5 to 53.5 C at every corner), and
+       fault_logic
        (debounce count one short) by logic_bench, in the clean-clone
        sign-off run of commit 7b73a3f.
    * - DR-15
