@@ -152,9 +152,8 @@ named in the table are described in section 3.
        signoff/bgr_core.toml, fault_circuit (SA and SB exchanged) by
        psrr_vref_op, fault_circuit_model (threshold taps exchanged) by
        model_trip17 (fitted trips 50.5 to 53.5 C at every corner), and
-       fault_logic
-       (debounce count one short) by logic_bench, in the clean-clone
-       sign-off run of commit 7b73a3f.
+       fault_logic (debounce count one short) by logic_bench, in the
+       clean-clone sign-off run of commit 7b73a3f.
    * - DR-15
      - A step is the difference of two predicted curves, so 0.15 mV a curve
        allows 0.30 mV of step error, and the step total reaches 0.41 to
