@@ -145,7 +145,6 @@ datasheet:
 	$(PYTHON) scripts/plots.py
 	$(PYTHON) scripts/characteristics.py --commit $(COMMIT)
 
-
 review-runs: rtl layout
 	mkdir -p build/dev
 	$(PYTHON) scripts/review_runs.py --signoff $(SIGNOFF) | tee build/dev/review_runs.log

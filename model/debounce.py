@@ -162,14 +162,7 @@ def parse_bench(text):
 def prepare(fit, folder):
     os.makedirs(folder, exist_ok=True)
     dies.include_files(fit, folder)
-    binary = os.path.join(folder, "debounce_tb.vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary] + dies.RTL + [BENCH],
-                            capture_output=True, text=True)
-    with open(os.path.join(folder, "iverilog.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SpreadError("iverilog failed, see %s/iverilog.log" % folder)
-    return binary
+    return dies.compile_bench(folder, BENCH)
 
 
 def run(binary, folder, band, scale, seed, survey):

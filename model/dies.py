@@ -224,14 +224,16 @@ def run_bench(folder, mode, dies_path):
         return handle.read()
 
 
-def compile_bench(folder):
-    binary = os.path.join(folder, "dies_tb.vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary] + RTL + [BENCH],
+def compile_bench(folder, bench=BENCH):
+    """The model and a testbench, with the fit's include files from folder."""
+    binary = os.path.join(folder, os.path.splitext(os.path.basename(bench))[0] + ".vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary] + RTL + [bench],
                             capture_output=True, text=True)
     with open(os.path.join(folder, "iverilog.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SpreadError("iverilog failed, see %s/iverilog.log" % folder)
+    return binary
 
 
 def run_corner(corner, fit, runs, count, out, rows):

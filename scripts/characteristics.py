@@ -76,6 +76,26 @@ def statuses(path):
              for item in items}, report.get("verdict", ""))
 
 
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def read_figures(path):
+    """Figures 'name = value' in a bench's output, each name with its values.
+
+    Other lines are skipped; a figure that is not a number is an error."""
+    if not os.path.exists(path):
+        raise TableError("missing bench output %s" % path)
+    values = {}
+    for line in open(path):
+        found = FIGURE.match(line.strip())
+        if found:
+            try:
+                values.setdefault(found.group(1), []).append(float(found.group(2)))
+            except ValueError:
+                raise TableError("%s: unreadable figure %r" % (path, line.strip()))
+    return values
+
+
 def printed(run, bench, name, corner):
     """Figures a command bench printed at one corner, over its samples.
 
@@ -85,9 +105,7 @@ def printed(run, bench, name, corner):
                   + glob.glob(os.path.join(run, "spec", bench, "%s_sample_*" % corner, "command.log")))
     found, runs = [], 0
     for log in logs:
-        mine = [float(match.group(1)) for match in
-                (re.match(r"^%s = (\S+)$" % re.escape(name), line.strip()) for line in open(log))
-                if match]
+        mine = read_figures(log).get(name, [])
         found += mine
         runs += bool(mine)
     return found, runs, len(logs)

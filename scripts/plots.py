@@ -6,7 +6,6 @@
 import argparse
 import glob
 import os
-import re
 import sys
 
 import matplotlib
@@ -16,8 +15,10 @@ import numpy                       # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(1, os.path.join(ROOT, "scripts"))
 
 import bgrsim                      # noqa: E402
+import characteristics             # noqa: E402
 import measure                     # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -31,15 +32,10 @@ class PlotError(RuntimeError):
 
 
 def printed(path):
-    """Figures 'name = value' that a bench printed, each name with its values."""
-    if not os.path.exists(path):
-        raise PlotError("missing bench output %s" % path)
-    values = {}
-    for line in open(path):
-        found = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if found:
-            values.setdefault(found.group(1), []).append(float(found.group(2)))
-    return values
+    try:
+        return characteristics.read_figures(path)
+    except characteristics.TableError as error:
+        raise PlotError(str(error))
 
 
 def table(path, names):
@@ -91,7 +87,8 @@ def drift_histogram(run, out):
         logs = sorted(glob.glob(os.path.join(run, "trim", "%s_sample_*" % corner, "command.log")))
         if not logs:
             raise PlotError("no trim runs at %s in %s" % (corner, run))
-        drifts[corner] = [printed(log)["drift_ppm"][0] for log in logs if "drift_ppm" in printed(log)]
+        found = [printed(log).get("drift_ppm") for log in logs]
+        drifts[corner] = [values[0] for values in found if values]
     bins = numpy.arange(0, 12.5, 0.5)
     axis.hist([drifts[c] for c in CORNERS], bins=bins, stacked=True,
               color=[COLOURS[c] for c in CORNERS],

@@ -41,3 +41,14 @@ def test_limit_text():
     assert characteristics.limit({"min": 45, "unit": "dB"}) == "at least 45 dB"
     assert characteristics.limit({"min": 1.198, "max": 1.202, "unit": "V"}) == "1.198 to 1.202 V"
     assert characteristics.limit({}) == "reported"
+
+
+def test_read_figures_known_file():
+    found = characteristics.read_figures(str(CASES / "figures_known.log"))
+    assert found == {"drift_ppm": [5.1], "step_mv": [0.2, 0.1]}
+
+
+@pytest.mark.parametrize("name", ["figures_garbled.log", "figures_absent.log"])
+def test_read_figures_refuses(name):
+    with pytest.raises(characteristics.TableError):
+        characteristics.read_figures(str(CASES / name))
