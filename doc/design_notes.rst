@@ -617,3 +617,19 @@ the 20 ns input delay and the 200 ns output budget like any other port path.
 The routed controller then met both flow rows with 0.115 ns of hold slack at
 the fast corner, after the flow had added 25 delay buffers for hold (flow
 bench).
+
+32 Model output without the VTAP low-pass
+=========================================
+
+The first model set VREF from the tree codes at once. Around the gate
+netlist of the controller, whose unit-delay outputs show member 3 or a
+wrapped PTAT code for about 1 ns (note 7), VREF then jumped by up to 30 mV,
+the comparators followed it through SENSE while the member still followed the
+comparators, and the reset test stalled in a loop of zero delay at 60 C. The
+model now passes VREF through the VTAP low-pass (2.5 us), advanced exactly at
+every change of its input, so a 1 ns glitch moves VREF by its share of one
+time constant. Holding VTAP at VSS until CORE_OK then failed the logic bench,
+because the comparators saw a threshold that was still rising when the
+controller left reset. VTAP now rises from power-up and has settled by
+CORE_OK, as VREF does on the transistors. The logic bench and reset test pass
+with it (0 failures, 0 unknown outputs, clean-clone run of commit 7b73a3f).
