@@ -21,7 +21,9 @@ CTRL_FINAL = build/flow/results/sky130hd/bgr_ctrl/base/6_final.v
 # ------------------------------------------------------------------------------
 # Main run: the whole macro at the typical corner
 # ------------------------------------------------------------------------------
-all: rtl
+# The bench simulates the routed controller and the extracted core, so both
+# are built first.
+all: rtl layout
 	$(SIGNOFF) sim signoff/bgr.toml whole --corner tt
 
 # ------------------------------------------------------------------------------

@@ -47,6 +47,25 @@ foreach code 64 0 127
   meas ac psrr_1m_db find rej at=1meg
   meas ac vo_psrr_1k_db find vo_rej at=1k
   meas ac vo_psrr_1m_db find vo_rej at=1meg
+
+  * lowest rejection from 1 to 10 MHz and where it lies
+  let hf_min = 1000
+  let hf_freq = 0
+  let k = 0
+  while k < length(frequency)
+    let fk = real(frequency[k])
+    if fk >= 1e6
+      if fk <= 10e6
+        if rej[k] < hf_min
+          let hf_min = rej[k]
+          let hf_freq = fk/1e6
+        end
+      end
+    end
+    let k = k + 1
+  end
+  echo "psrr_min_hf_db = $&hf_min"
+  echo "psrr_min_hf_mhz = $&hf_freq"
   wrdata psrr_level{$code}.txt rej vo_rej
 end
 .endc

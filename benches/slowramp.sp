@@ -43,6 +43,15 @@ if overshoot < 0
 end
 echo "overshoot_pct = $&overshoot"
 let vhalf = v(vdd)[length(v(vdd))-1]/2
+* rising crossings of half VDD
+let okhigh = v(core_ok) gt vhalf
+let npts = length(okhigh)
+let okrise = okhigh[1,npts-1] - okhigh[0,npts-2]
+let okrise = (okrise + abs(okrise))/2
+let oktime = time[1,npts-1]
+let rises = mean(okrise)*length(okrise)
+echo "core_ok_rises = $&rises"
+
 meas tran core_ok_s when v(core_ok)=$&vhalf rise=1
 let core_ok_us = core_ok_s*1e6
 echo "core_ok_us = $&core_ok_us"
