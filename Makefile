@@ -188,3 +188,27 @@ model-debounce: $(MODEL_FITS) | layout
 	$(PYTHON) model/debounce.py --fits build/model/fit --noise build/model/noise/spec/va_noise \
 	  --out build/model/debounce --jobs 2 > build/model/debounce.log 2>&1; \
 	  status=$$?; cat build/model/debounce.log; exit $$status
+
+# ------------------------------------------------------------------------------
+# Noise against core current and pair area, outside CI
+# ------------------------------------------------------------------------------
+# Each variant is one operating point and one noise run of member 1 at tt on
+# schematic copies of the core and the core amplifier; make -j2 runs two at a
+# time.
+.PHONY: noise-trade
+
+TRADE        = build/noise_trade
+TRADE_RUNS   = $(patsubst %,$(TRADE)/runs/%.log,$(shell $(PYTHON) scripts/noise_trade.py variants))
+
+noise-trade: $(TRADE_RUNS)
+	$(PYTHON) scripts/noise_trade.py table $(TRADE) | tee $(TRADE)/table.md
+
+$(TRADE)/copies.done: scripts/noise_trade.py ip/bgr_core.spice ip/bgr_ptat.spice ip/bgr_coreamp.spice
+	$(PYTHON) scripts/noise_trade.py copies $(TRADE)
+	touch $@
+
+$(TRADE)/runs/%.log: $(TRADE)/copies.done scripts/noise_trade.toml scripts/noise_trade.sp benches/noisesum.py
+	mkdir -p $(TRADE)/runs
+	$(SIGNOFF) sim scripts/noise_trade.toml trade --corner tt -j 1 -D variant=$* \
+	  --out $(TRADE)/runs/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@

@@ -3,6 +3,7 @@
 # noisesum.py   VREF noise figures and contributor groups
 # ------------------------------------------------------------------------------
 
+import argparse
 import math
 import os
 import re
@@ -276,12 +277,15 @@ def summarise(folder, member, emitters):
     return figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="VREF noise figures of a noise run")
+    parser.add_argument("--members", type=int, nargs="+", default=list(MEMBERS))
+    args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise NoiseError("SIGNOFF_DIR is not set")
     emitters = core_pnps(os.path.join(folder, "cells.spice"))
-    for member in MEMBERS:
+    for member in args.members:
         figures = summarise(folder, member, emitters)
         print("member %d" % member)
         for name, value in figures.items():

@@ -115,6 +115,43 @@ def psrr_curves(run, out):
 
 
 # ------------------------------------------------------------------------------
+# Output noise
+# ------------------------------------------------------------------------------
+
+NOISE_GROUPS = {"q1": "pnp Q1", "q2": "pnp Q2 array", "pair": "core amplifier pair",
+                "resistors": "resistors", "other": "other"}
+
+
+def noise_groups(run, corner):
+    path = os.path.join(run, "noise", corner, "groups_m1.txt")
+    if not os.path.isfile(path):
+        raise PlotError("missing noise groups %s" % path)
+    data = numpy.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 + len(NOISE_GROUPS):
+        raise PlotError("%s: %s columns" % (path, data.shape))
+    return data
+
+
+def noise_spectrum(run, out):
+    figure, (groups, corners) = plt.subplots(1, 2, figsize=(9.6, 3.4), sharey=True)
+    data = noise_groups(run, "tt")
+    groups.loglog(data[:, 0], data[:, 1] * 1e6, color="black", lw=1.6, label="VREF")
+    for column, name in enumerate(NOISE_GROUPS, 2):
+        groups.loglog(data[:, 0], data[:, column] * 1e6, lw=0.9, label=NOISE_GROUPS[name])
+    groups.set_title("tt, member 1, by contributor", fontsize=9)
+    groups.set_ylabel("noise density (uV/rtHz)")
+    for corner in CORNERS:
+        data = noise_groups(run, corner)
+        corners.loglog(data[:, 0], data[:, 1] * 1e6, color=COLOURS[corner], label=corner)
+    corners.set_title("VREF at the load, member 1", fontsize=9)
+    for axis in (groups, corners):
+        axis.set_xlabel("frequency (Hz)")
+        axis.grid(alpha=0.3, which="both")
+        axis.legend(fontsize=7)
+    save(figure, out, "noise.png")
+
+
+# ------------------------------------------------------------------------------
 # Transients
 # ------------------------------------------------------------------------------
 
@@ -163,14 +200,19 @@ def handover(run, out):
     save(figure, out, "handover.png")
 
 
+PLOTS = {"temperature": temperature_curves, "drift": drift_histogram, "psrr": psrr_curves,
+         "startup": startup, "handover": handover, "noise": noise_spectrum}
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet curves from a sign-off run")
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "bgr", "spec"))
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "plots"))
+    parser.add_argument("--only", choices=sorted(PLOTS), action="append", help="these plots alone")
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
-    for plot in (temperature_curves, drift_histogram, psrr_curves, startup, handover):
-        plot(args.run, args.out)
+    for name in args.only or PLOTS:
+        PLOTS[name](args.run, args.out)
     return 0
 
 
