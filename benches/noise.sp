@@ -27,17 +27,18 @@ ch52 hot52 0 2f
 .control
 set num_threads=1
 set filetype=ascii
-* Gmin and source stepping fail on this macro, as in the supply rejection deck.
+* transient fallback of the operating point, as in the supply rejection deck
 optran 1 1 1 100n 100u 0
 
 * ------------------------------------------------------------------------------
 * Members 0 to 2 at nominal SLOPE and STEP
 * ------------------------------------------------------------------------------
-* One noise run a member. Its first plot holds the spectrum and every
-* device's contribution (one point a summary), which the post script groups
-* and integrates. Device values read after a noise run no longer hold its
-* operating point (VREF read 9 mV), so a separate op gives VREF and the
-* supply current.
+* One noise run a member, which is the member's only operating point. Its
+* first plot holds the spectrum and every device's contribution (one point a
+* summary), which the post script groups and integrates. After the run, node
+* voltages and source currents hold the noise solution (VREF read 9 mV), but
+* each device keeps its operating point, so VREF is VDD less the source-drain
+* voltage of the buffer's output device.
 foreach member 0 1 2
   let code = 8 * $member + 8
   alterparam pcode = $&code
@@ -45,13 +46,10 @@ foreach member 0 1 2
   alterparam fcode = $&code
   reset
 
-  op
-  let vref_op = v(load)
-  let idd = -i(vvdd) * 1e6
-  echo "vref_op_v = $&vref_op"
-  echo "idd_ua = $&idd"
-
   noise v(load) vvdd dec 5 0.1 100k 1
+  let vref_op = @vvdd[dc] - @m.xdut.xabuf.xout.msky130_fd_pr__pfet_01v8_lvt[vds]
+  echo "vref_op_v = $&vref_op"
+
   let plot_number = 2 * $member + 1
   setplot noise$&plot_number
   wrdata spectrum_m{$member}.txt onoise_spectrum

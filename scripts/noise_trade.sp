@@ -27,9 +27,12 @@ ch52 hot52 0 2f
 .control
 set num_threads=1
 set filetype=ascii
-* Gmin and source stepping fail on this macro, as in the supply rejection deck.
+* transient fallback of the operating point, as in the supply rejection deck
 optran 1 1 1 100n 100u 0
 
+* ------------------------------------------------------------------------------
+* Operating point and supply current
+* ------------------------------------------------------------------------------
 op
 let vref_op = v(load)
 let idd = -i(vvdd) * 1e6
@@ -38,6 +41,9 @@ echo "vref_op_v = $&vref_op"
 echo "vo_op_v = $&vo_op"
 echo "idd_ua = $&idd"
 
+* ------------------------------------------------------------------------------
+* Member 1 noise
+* ------------------------------------------------------------------------------
 noise v(load) vvdd dec 5 0.1 100k 1
 setplot noise1
 wrdata spectrum_m1.txt onoise_spectrum
