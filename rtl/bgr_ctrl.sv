@@ -98,13 +98,21 @@ module bgr_ctrl (
     // Member register, debounce and blanking
     // ---------------------------------------------------------------------------
 
+    // The register holds one bit a member and stays clear until the first
+    // load, so that the raw decode alone drives the trees before then.
+    logic [2:0] member_hot, member_hot_next;
     logic [1:0] member_q, member_next;
     logic [1:0] candidate, candidate_next;
     logic [1:0] count, count_next;
     logic [1:0] want, direct;
 
-    assign want   = decode(hot_sync);
-    assign direct = decode({hot52, hot17});
+    function automatic logic [2:0] one_hot(input logic [1:0] member);
+        return {member == 2'd2, member == 2'd1, member == 2'd0};
+    endfunction
+
+    assign member_q = {member_hot[2], member_hot[1]};
+    assign want     = decode(hot_sync);
+    assign direct   = decode({hot52, hot17});
 
     always_comb begin
         member_next    = member_q;
@@ -125,6 +133,8 @@ module bgr_ctrl (
             count_next = count + 2'd1;
     end
 
+    assign member_hot_next = started || acquire_valid ? one_hot(member_next) : 3'b000;
+
     // The samples taken on the two edges after a member change are marked
     // invalid, because the handover transient moves the comparator thresholds.
     // The load at the first edge opens no blanking window. It matches the
@@ -132,14 +142,14 @@ module bgr_ctrl (
     // half period since the falling-edge sample.
     always_ff @(posedge clk or negedge arst_n)
         if (!arst_n) begin
-            member_q  <= 2'd0;
-            candidate <= 2'd0;
-            count     <= 2'd0;
-            blank     <= 2'd0;
+            member_hot <= 3'b000;
+            candidate  <= 2'd0;
+            count      <= 2'd0;
+            blank      <= 2'd0;
         end else begin
-            member_q  <= member_next;
-            candidate <= candidate_next;
-            count     <= count_next;
+            member_hot <= member_hot_next;
+            candidate  <= candidate_next;
+            count      <= count_next;
             if (started && member_next != member_q)
                 blank <= 2'd2;
             else if (blank != 2'd0)
@@ -147,18 +157,44 @@ module bgr_ctrl (
         end
 
     // ---------------------------------------------------------------------------
+    // Break-before-make interlock
+    // ---------------------------------------------------------------------------
+
+    // A member is active only while its own request is up and both other
+    // requests are down. The old member's bit falls through the AND alone,
+    // and the new one's rises only after the old request has also passed the
+    // OR and the inverter, so at most one bit is high at any time for either
+    // order or overlap of the requests. Synthesis gets kit cells here, because
+    // it would fold the three stages into one cell and lose that margin.
+    logic [2:0] request, others, clear, active;
+
+    assign request = member_hot | ({3{~started}} & one_hot(direct));
+
+    for (genvar k = 0; k < 3; k++) begin : interlock
+`ifdef SYNTHESIS
+        sky130_fd_sc_hd__or2_1  others_or (.A(request[(k + 1) % 3]), .B(request[(k + 2) % 3]),
+                                           .X(others[k]));
+        sky130_fd_sc_hd__inv_1  clear_inv (.A(others[k]), .Y(clear[k]));
+        sky130_fd_sc_hd__and2_1 active_and (.A(request[k]), .B(clear[k]), .X(active[k]));
+`else
+        assign others[k] = request[(k + 1) % 3] | request[(k + 2) % 3];
+        assign clear[k]  = ~others[k];
+        assign active[k] = request[k] & clear[k];
+`endif
+    end
+
+    // ---------------------------------------------------------------------------
     // Selects
     // ---------------------------------------------------------------------------
 
-    assign member = started ? member_q : direct;
+    // Every select bit follows one active bit. With SLOPE[3] set, the PTAT
+    // field is member + 1 and is taken from the inverted bits, so a moment
+    // with no member active shows member 2 there, and member 0 elsewhere.
+    assign member = {active[2], active[1]};
 
-    always_comb begin
-        ptat_sel = {member, 3'b000} + {1'b0, slope};
-        case (member)
-            2'd0:    fb_sel = {member, step0};
-            2'd1:    fb_sel = {member, step1};
-            default: fb_sel = {member, step2};
-        endcase
-    end
+    assign ptat_sel = {slope[3] ? ~active[0] : active[2], slope[3] ^ active[1], slope[2:0]};
+
+    assign fb_sel = {active[2], active[1],
+                     ({3{active[0]}} & step0) | ({3{active[1]}} & step1) | ({3{active[2]}} & step2)};
 
 endmodule

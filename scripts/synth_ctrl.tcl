@@ -17,7 +17,7 @@ file mkdir build/rtl
 
 # read and elaborate, with the cells as black boxes for their pin directions
 read_liberty -lib $liberty
-read_slang rtl/bgr_ctrl.sv --top bgr_ctrl
+read_slang -D SYNTHESIS rtl/bgr_ctrl.sv --top bgr_ctrl
 hierarchy -check -top bgr_ctrl
 synth -top bgr_ctrl -flatten
 

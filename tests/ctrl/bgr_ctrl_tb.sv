@@ -9,8 +9,13 @@ module bgr_ctrl_tb;
     localparam real PERIOD = 31250.0;   // 32 kHz
     localparam real SKEW   = 100.0;     // bit skew either side of an edge
 
-    // The gate netlist runs with unit delays, so its outputs move in steps of
-    // 1 ns. Outputs are judged once they have held for SETTLE.
+    // FORCE codes that step through all six ordered member changes
+    localparam logic [13:0] CHANGES = {2'd1, 2'd2, 2'd3, 2'd1, 2'd3, 2'd2, 2'd1};
+
+    // In the kit's functional models the flip-flops switch 1 ns after their
+    // clock and the gates take no time, so a change and its interlock happen
+    // in one time step, in event order. Outputs are judged once they have held
+    // for SETTLE.
 `ifdef GATE
     localparam real SETTLE = 20.0;
 `else
@@ -89,11 +94,33 @@ module bgr_ctrl_tb;
         judge_later();
     end
 
-    // Count member 3 before settling. The RTL must never show it. The gate
-    // netlist can, for one unit delay, when both member bits flip (1 to 2).
-    int transients = 0;
+    // Every value the outputs pass through is counted, settled or not. MEMBER
+    // and the member field of fb_sel must never read 3, and ptat_sel must be
+    // 8 member + SLOPE for a member 0 to 2 once SLOPE has held for SETTLE.
+    // Unknowns are left to the settled monitor.
+    int      member_transients   = 0;
+    int      feedback_transients = 0;
+    int      ptat_transients     = 0;
+    realtime slope_change        = 0;
 
-    always @(member) if ($realtime > 0.5 && member === 2'd3) transients++;
+    function bit on_member_tap();
+        int offset;
+        offset = int'(ptat_sel) - int'(slope);
+        return offset == 0 || offset == 8 || offset == 16;
+    endfunction
+
+    always @(slope) slope_change = $realtime;
+
+    always @(member)
+        if ($realtime > 0.5 && member === 2'd3) member_transients++;
+
+    always @(fb_sel)
+        if ($realtime > 0.5 && fb_sel[4:3] === 2'd3) feedback_transients++;
+
+    always @(ptat_sel)
+        if ($realtime > 0.5 && $realtime - slope_change >= SETTLE && (^ptat_sel) !== 1'bx
+                && !on_member_tap())
+            ptat_transients++;
 
     // ---------------------------------------------------------------------------
     // Timing helpers
@@ -342,6 +369,19 @@ module bgr_ctrl_tb;
         step1 = 3'd4;
         step2 = 3'd4;
 
+        // every ordered member change, with SLOPE[3] low and high
+        for (int high = 0; high < 2; high++) begin
+            slope = high ? 4'd8 : 4'd7;
+            settle();
+            for (int turn = 0; turn < 7; turn++) begin
+                force_sel = CHANGES[13 - 2 * turn -: 2];
+                edges(5);
+                check(member == force_sel - 2'd1 && selects_ok(),
+                      $sformatf("changes: forced member %0d at slope %0d", force_sel - 2'd1, slope));
+            end
+        end
+        slope = 4'd8;
+
         // back to automatic
         allowed = 3'b110;
         force_sel = 2'b10;
@@ -419,11 +459,11 @@ module bgr_ctrl_tb;
         check(violated == 0, $sformatf("monitor: %0d settled outputs outside the allowed set",
                                        violated));
 
-`ifdef GATE
-        $display("note: %0d unit-delay transients of member 3 in the gate netlist", transients);
-`else
-        check(transients == 0, $sformatf("monitor: %0d transients of member 3", transients));
-`endif
+        $display("note: transients outside members 0 to 2: MEMBER %0d, fb_sel %0d, ptat_sel %0d",
+                 member_transients, feedback_transients, ptat_transients);
+        check(member_transients == 0, "transients: MEMBER never reads 3");
+        check(feedback_transients == 0, "transients: member field of fb_sel never reads 3");
+        check(ptat_transients == 0, "transients: ptat_sel stays on a member tap");
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "controller testbench failed");
