@@ -132,8 +132,10 @@ module bgr_ctrl_tb;
         #(PERIOD / 4);
     endtask
 
+    // The extra 5 ns cover the slowest input-to-output path of the routed
+    // netlist with its slow-corner delays.
     task automatic settle();
-        #(SETTLE + 1.0);
+        #(SETTLE + 5.0);
     endtask
 
     task automatic set_hot(input logic h52, input logic h17);

@@ -69,5 +69,39 @@ netlist() {
 netlist gate "$gate" "TMPDIR=/tmp yosys -c scripts/synth_ctrl.tcl"
 netlist routed "$routed" "make flow"
 
+# Routed netlist with the cell delays of the flow's slow and fast corners.
+# The flip-flops take their delay from the SDF, so UNIT_DELAY is left empty.
+timed() {
+    local results spef
+    results=$(dirname "$routed")
+    spef=$results/6_final.spef
+    if ! command -v sta > /dev/null; then
+        fail "OpenSTA (sta) not found for the timed runs"
+        return
+    elif [ ! -r "$spef" ] || [ "$spef" -ot "$rtl" ]; then
+        fail "$spef is missing or stale, run: make flow"
+        return
+    elif ! RESULTS=$results SDF_DIR=$work sta -no_splash -exit "$root/scripts/sdf_ctrl.tcl" \
+            > "$work/sdf.log" 2>&1; then
+        fail "OpenSTA could not write the SDF (see $work/sdf.log)"
+        return
+    fi
+    for corner in slow fast; do
+        local pick=max
+        [ "$corner" = fast ] && pick=min
+        if ! python3 "$root/scripts/sdf_netlist.py" "$work/$corner.sdf" "$routed" \
+                -o "$work/routed_$corner.v" --pick "$pick" > /dev/null; then
+            fail "routed netlist could not take the $corner SDF"
+        elif iverilog -g2012 -DGATE -DFUNCTIONAL -DUNIT_DELAY= -o "$work/routed_$corner.vvp" \
+                "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$work/routed_$corner.v" "$bench"; then
+            tally "routed_$corner"
+        else
+            fail "routed_$corner netlist does not compile with the kit cell models"
+        fi
+    done
+}
+
+timed
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
