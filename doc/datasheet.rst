@@ -17,6 +17,17 @@ Trimmed 1.200 V bandgap reference with multiple inflection points, SKY130.
 - Controller in SystemVerilog, routed in the stock OpenROAD flow
 - Real-number SystemVerilog model fitted to the transistors at each corner
 
+The core's pnp array has a ratio of 1:24, not the 1:8 that the specification
+names. Its 82 mV of delta VBE halves the share of the core amplifier's offset
+in the spread of the SLOPE code. With the same resistors and amplifier at
+1:8, the 30-seed trim run refused 1 seed of 30 at tt and 3 at ff_hot and
+spread SLOPE with a sigma of 3.1 codes at ss_cold, against no refusal and 1.2
+to 1.6 codes at 1:24 (design notes 12 and 28). A 1:8 array would also raise
+the output noise from about 58 to about 82 uV rms from 0.1 to 10 Hz, because
+the kit's pnp flicker falls only weakly with the unit count, and it would
+scale any MOS error at the core amplifier input into more SLOPE codes
+(design review DR-25 and DR-27).
+
 2 Description
 =============
 
@@ -74,8 +85,11 @@ MEMBER[1:0]    out     Active member, 0 to 2
 ---------------------
 
 The core output is VBE of Q1 plus a PTAT term whose weight is set by the PTAT
-tap. The curvature of VO is about 0.65 uV/C², so each member is a parabola
-about its own inflection point. The PTAT tree code is 8 times the member plus
+tap, so each member is a curve about its own inflection point. The member 1
+sweeps of the sign-off run give a curvature of -0.62 to -0.67 uV/C² at
+ss_cold, -0.66 to -0.72 at tt and -0.78 to -0.93 at ff_hot, with a cubic term
+near -3e-9 V/C³ (design note 11). The trim routine uses one set for every
+corner, -0.80 uV/C² and -2.0e-9 V/C³. The PTAT tree code is 8 times the member plus
 SLOPE, so one SLOPE code moves every member's inflection by about 4.4 C, and
 SLOPE covers about 35 C of untrimmed inflection spread either way.
 
@@ -91,8 +105,11 @@ point.
 4.3 Member selection and handover
 ---------------------------------
 
-One member register drives both trees and MEMBER, so exactly one member is
-active at all times. While EN or CORE_OK is low the member follows the
+One member register, one bit a member, drives both trees and MEMBER through
+an interlock, so exactly one member is active at all times. A change is
+break-before-make: MEMBER never reads 3, it reads 0 for at most 0.9 ns during
+a change between members 1 and 2 (routed controller, slow-corner delays), and
+ptat_sel always selects 8 member + SLOPE for a member 0 to 2. While EN or CORE_OK is low the member follows the
 thermometer decode of the two comparators without a clock (00 is member 0,
 01 and 10 are member 1, 11 is member 2). After release the register loads the
 comparators at the first two rising edges that have a sample. Afterwards the
@@ -173,6 +190,44 @@ and STEP2 so that members 0 and 2 meet member 1 at 17 C and 52 C. It refuses
 readings that are missing, not finite, out of order or out of range, and any
 code that saturates. The codes are then applied on static pins, and FORCE is
 returned to 00.
+
+6.1 Reading the members
+-----------------------
+
+Flicker noise does not average down when the members are read one after
+another. The difference of two sequential readings carries 44 to 47 uV rms
+for any averaging time from 10 ms to 1 s, and the predicted 17 C step weights
+the 27 C and 70 C differences by 1.25, so 56 uV rms would reach it. The
+member differences are therefore read with FORCE alternated between the two
+members every 2 ms for 200 ms. Each half drops its first 208 us (six clock
+edges for FORCE to take effect and ten VTAP time constants) and averages the
+rest. The difference is the mean of one member's halves less the mean of the
+other's, which passes noise only near the odd harmonics of 250 Hz. The
+absolute reading of member 1 at each insertion is averaged over the same
+200 ms.
+
+The reading errors below are computed by scripts/reading_noise.py from the
+VREF spectrum of the noise bench (commit 623f933, extracted core, nominal
+die). Tester noise is not included.
+
+==========  ===================  ===================  ===================  ===================
+Corner      Sequential           Sequential step      Alternated           Alternated step
+            difference           (17 C)               difference           (17 C)
+==========  ===================  ===================  ===================  ===================
+tt          44.4 uV rms          55.7 uV rms          5.89 uV rms          7.39 uV rms
+ss_cold     44.2 uV rms          55.4 uV rms          6.15 uV rms          7.72 uV rms
+ff_hot      44.4 uV rms          55.6 uV rms          5.94 uV rms          7.45 uV rms
+==========  ===================  ===================  ===================  ===================
+
+In the step budget (STEP quantisation 0.125 mV, predicted step error
+0.10 mV, trip error 0.11 mV, 0.34 mV of the 0.4 mV row) the alternated
+reading adds 23 uV at three sigma, inside the 0.06 mV left. Sequential
+readings (167 uV at three sigma) would not fit. The chord of member 1 carries
+the absolute readings of both insertions, about 80 uV rms together, or
+1.9 uV/C over 43 C. That moves its predicted inflection by about 1.2 C rms
+(0.3 of a SLOPE code) and widens the box by about 0.03 mV, inside the
+0.46 mV that the drift budget (1.05 of 1.51 mV) leaves. These two figures are
+estimates from the spectrum, not runs of the routine.
 
 7 Real-number model
 ===================

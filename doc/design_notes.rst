@@ -59,8 +59,9 @@ ss_cold (loop bench, schematic) and normal convergence.
 With the default 0.5 uA output sink, the buffer's right cascode had only
 48 mV across it at 85 C (loop bench, schematic, ff_hot). A 3 uA sink restored
 76 degrees and gave the pull-down path after an overshoot. The sink was later
-raised to 6 uA with a 12 pF cascode-gate filter for 1 MHz rejection, which
-leaves 56.7 degrees at ff_hot in the clean-clone sign-off run.
+raised to 6 uA with a 12 pF cascode-gate filter for 1 MHz rejection. The
+loop bench then printed 56.7 degrees at ff_hot, but with both loops' probes
+in place. Broken alone, that buffer had 48.8 degrees (note 25).
 
 6 VREF overshoot on slow supply ramps
 ====================================
@@ -88,16 +89,40 @@ slowramp bench (schematic core, ss_cold):
   The detector of note 29 (1.51 V at ss_cold, 1.31 V at ff_hot) replaces
   this one.
 
-7 Member 3 for one gate delay at gate level (open)
-==================================================
+7 Member 3 during a member change
+================================
 
-Going from member 1 (01) to member 2 (10) flips both bits of MEMBER, so the
-synthesised controller can show 11 for about 1 ns (the controller testbench
-counts 10 such unit-delay transients in the synthesised and in the routed
-netlist). The RTL never shows
-it. The member tree's member-3 leaves repeat member 2, so the tap is valid
-for that nanosecond, and the VTAP filter removes it. A break-before-make
-register order is the fix.
+Going from member 1 (01) to member 2 (10) flips both bits of MEMBER. The
+controller drove MEMBER, fb_sel and ptat_sel from a two-bit register, or from
+the comparator decode before the first load, through an adder and
+multiplexers. In the controller testbench the synthesised and routed netlists
+showed MEMBER at 3 ten times, the member field of fb_sel at 3 as often, and
+ptat_sel away from 8 member + SLOPE 31 times. With the routed netlist's
+slow-corner cell delays the counts were 13, 13 and 12. The RTL never showed
+it. The kit's functional cell models give gates no delay, so these were
+event-order glitches of zero width in the untimed runs.
+
+The member register now holds one bit a member. Each member's request (its
+register bit, or the comparator decode until the first load) passes an
+interlock of kit cells, so a member is active only while its own request is
+up and both others are down. The old member's active bit falls through an
+AND gate, and the new one rises only after the old request has also passed an
+OR gate and an inverter. MEMBER and the member field of fb_sel are the active
+bits of members 2 and 1, so a change between members 1 and 2 passes member 0,
+never 3. With SLOPE[3] set, ptat_sel[4:3] is taken from the inverted bits of
+members 0 and 1, so ptat_sel always equals 8 member + SLOPE for a member 0 to
+2. The interlock is instantiated as kit cells for synthesis, because with
+keep attributes abc merged the inverter into the OR gate and lost a stage of
+margin.
+
+The controller testbench now fails on any such transient. It reads 0 on the
+RTL, on both netlists, and on the routed netlist with the flow's slow and fast
+OpenSTA delays, where MEMBER shows member 0 for 0.69 to 0.84 ns (slow) and
+0.22 to 0.24 ns (fast) during a change between members 1 and 2. The routed
+controller grew from 199 to 215 cells and from 1565 to 1719 um2 of cell area,
+and met both flow rows with 0.116 ns of hold slack at the fast corner (flow
+bench). The controller bench of the macro (ctrl) cannot count these
+transients, because the cell models pass only the settled code to d_cosim.
 
 8 Kit cells missing from command benches
 ========================================
@@ -633,3 +658,34 @@ because the comparators saw a threshold that was still rising when the
 controller left reset. VTAP now rises from power-up and has settled by
 CORE_OK, as VREF does on the transistors. The logic bench and reset test pass
 with it (0 failures, 0 unknown outputs, clean-clone run of commit 7b73a3f).
+
+34 Output noise against the supply current
+==========================================
+
+The noise bench (commit 623f933, extracted core, nominal die) gives 58 uV rms
+from 0.1 to 10 Hz at VREF at every corner, flicker of the core's pnp devices
+below about 1 kHz. At 1 Hz Q1 carries 59 to 60% of the noise power, the ring
+of 24 Q2 units 18 to 22% and the core amplifier's input pair 17 to 21%. The
+kit's pnp flicker is kf Ib^1.30/f a device, so it falls with the branch
+current and hardly with the unit count. ``make noise-trade`` measured the
+trade on schematic copies of bgr_core, bgr_ptat and bgr_coreamp (member 1,
+tt, untrimmed). The core current was scaled by repeating or splitting every
+current-carrying resistor, so every ratio stays the same, and the pair area by
+scaling W and L of the input pair by the square root of the area. The table
+gives the noise from 0.1 to 10 Hz with the supply current of each variant.
+
+============  ==========  ==========  ==========  ==========
+Core current  Supply      Pair x1     Pair x2     Pair x4
+============  ==========  ==========  ==========  ==========
+x0.5          23.3 uA     72.3 uV     70.1 uV     69.0 uV
+x1            25.8 uA     58.5 uV     55.8 uV     54.3 uV
+x2            30.7 uA     48.6 uV     45.2 uV     43.4 uV
+x4            40.8 uA     41.6 uV     37.5 uV     35.3 uV
+============  ==========  ==========  ==========  ==========
+
+The pair area costs no current, and the core loop kept 67.7 degrees with
+four times the current and four times the pair area (loop bench, tt only).
+VREF moves from 1.180 to 1.235 V with the branch current, which LEVEL would
+bring back. No point within the 60 uA supply row reaches 30 uV rms, so no
+noise target is set. A larger core current was not taken into the design
+here, because its start-up, trim and corners were not run.

@@ -7,8 +7,12 @@ BGR1V2 Design Review Findings
 
 The plan of the macro was reviewed before design work by reviewers who had no
 part in it (DR-1 to DR-10), and revision 3 was reviewed after the first whole
-circuit had been measured (DR-11 to DR-18). Both reviews worked failing cases
-by hand from the kit's model cards and the netlists. The table below lists
+circuit had been measured (DR-11 to DR-18). Revision 4, which adds trim
+modes in a heater window and draws every analog leaf, was reviewed as DR-19
+to DR-23. Runs outside CI on the built macro gave DR-24, and a review of a
+draft that returned the core to a 1:8 array gave DR-25 to DR-29, after which
+the draft's return to 1:8 was withdrawn. The reviews worked failing cases by
+hand from the kit's model cards and the netlists. The table below lists
 each finding with its severity, the fix taken into the design and the bench
 figure or test that shows it. A fix marked open is not yet shown by its run,
 and the item is on the pending list or in the design notes. The review runs
@@ -202,6 +206,101 @@ named in the table are described in section 3.
      - controller bench (ctrl_sequence) at every corner, main at the three
        corners. The review runs of section 3 (tt, ss_cold and ff_hot) ran the
        whole FORCE sequence with no select fault.
+
+   * - DR-19
+     - Readings of a heater-window trim carry about 50 uV of noise each when
+       a set takes 1 ms, and the window chord then refuses 20 to 28% of
+       model dies and leaves steps up to 0.42 mV.
+     - serious
+     - Open. The window and three-point trim modes are not built. Each
+       reading is to be averaged for 10 uV or less, in the order 0 1 2 2 1
+       0, and a window under 10 C or a disagreeing repeat is to be refused.
+     - To come with the modes: model dies in window mode with readings that
+       carry the noise bench's spectrum, printing refusals, drift, step and
+       window temperature error at each corner.
+   * - DR-20
+     - A heat source switched off for the reading cools the die by 0.3 to
+       0.8 C in a set, and heat from the chip's logic on the shared supply
+       moves VSS by 12 to 33 mV and saturates SLOPE.
+     - serious
+     - Open. The heat comes from a die heater on its own supply and ground,
+       steady through the set, with both sets in one packaged insertion.
+     - To come with the modes: a model run with a die-level thermal RC and
+       a resistance in the reading path.
+   * - DR-21
+     - A quadratic through three readings above 27 C misses the cold end by
+       427 to 686 uV, because the corners differ above second order.
+     - serious
+     - Open. The sagitta at the window temperature is to index a curvature
+       family fitted over the corner benches' sweeps.
+     - To come with the three-point mode: predict_curve_mv of that mode on
+       every seed of the trim bench.
+   * - DR-22
+     - The member difference is not exactly proportional to absolute
+       temperature (the 70 C set reads as 68.6 to 69.7 C).
+     - moderate
+     - Open. Interpolate the window temperature between the known sets, or
+       carry the mean factor as a design constant.
+     - To come with the modes: the trim bench's 70 C temperature computed
+       from the member difference, and the error of a reading at 37 C.
+   * - DR-23
+     - bgr_cmp has no resistor or capacitor, so an input pair drawn AABB
+       gives the same extracted netlist as a common-centroid one, and no
+       simulated row can fail. The same holds for every leaf's matching.
+     - moderate
+     - Open until the leaves are drawn. Each leaf's own row rests on a body
+       that LVS does not compare, and a script prints the centroid offset
+       of every matched group from the GDS.
+     - To come with the drawn leaves: per-leaf rows and planted layout
+       faults (an AABB comparator pair, a shorted spacer unit).
+   * - DR-24
+     - The trim bench at the fs process corner gives 14.0 to 17.7 ppm/C after
+       trim, SLOPE at 14 and 15 of 15, because the untrimmed inflection
+       moves 7 to 8 codes.
+     - serious
+     - FS_FIX
+     - FS_RUNS
+   * - DR-25
+     - A 1:8 core with Q1 of several units raises the output noise, because
+       the kit's pnp flicker falls only as M^-0.3 with the unit count and
+       every noise gain to VO grows 1.53 times.
+     - serious
+     - The core keeps its 24:1 array, a stated departure from the
+       specification's 1:8 (datasheet section 2). Noise is traded against
+       the core's branch current and the core amplifier's pair area.
+     - noise bench at every corner (58 uV rms from 0.1 to 10 Hz at tt, 60%
+       of the power at 1 Hz from Q1). ``make noise-trade``: 58.5 to 41.6 uV
+       rms for 1 to 4 times the core current, 35.3 uV with a pair of four
+       times the area (design note 34).
+   * - DR-26
+     - No design within the supply row reaches 30 uV rms from 0.1 to 10 Hz.
+     - serious
+     - No noise target is set. The datasheet states the noise and its
+       contributors.
+     - ``make noise-trade``: 35.3 uV rms at 40.8 uA is its lowest point.
+   * - DR-27
+     - At 1:8 the SLOPE spread would grow (sigma 3.1 codes at ss_cold) and
+       the fs shift would scale to 11 or 12 codes, beyond the 4-bit code.
+     - serious
+     - The core keeps 24:1, and the fs mechanism is removed first (DR-24).
+     - FS_SPREAD
+   * - DR-28
+     - Member readings taken one after another keep a flicker floor of about
+       45 uV rms on their difference, whatever the averaging time, and 56 uV
+       reaches the predicted 17 C step.
+     - serious
+     - The tester alternates FORCE between the two members every 2 ms for
+       200 ms and demodulates, which leaves 6.2 uV rms or less on a member
+       difference and 7.7 uV on the predicted step (datasheet section 6).
+     - scripts/reading_noise.py on the noise bench's spectrum at every
+       corner: 44 to 47 uV sequential, 5.9 to 6.2 uV alternated.
+   * - DR-29
+     - At 1:8 the comparator trips would move by 16 to 22 C, because VA falls
+       by VT ln 3 or VT ln 4 while the threshold taps stay fixed.
+     - moderate
+     - Withdrawn with the return to 1:8. Any later change of Q1's unit count
+       moves the threshold taps with it.
+     - trim bench, trip temperatures.
 
 2 Cases from the second reading
 ===============================

@@ -10,6 +10,18 @@ on VO, ahead of the VTAP filter, holds a gain for each member that removes the
 step at each handover. The production trim reads all three forced members at
 27 C and 70 C and sets a slope, a level and a step code for each member.
 
+The main run and the full check are two commands, from the repository's root.
+
+| Command     | Action | Time |
+|-------------|--------|------|
+| `make`      | Builds the controller through the stock OpenROAD flow, draws the core and runs the whole macro at the typical corner | MAKE_TIME |
+| `make test` | Unit tests, the controller testbench and `signoff run` on both configurations in signoff/, as `.ci/run` does | TEST_TIME |
+
+The core's pnp array is 1:24, a departure from the 1:8 that the specification
+names. Its 82 mV of delta VBE halves the core amplifier offset's share of the
+SLOPE spread, and a 1:8 array would raise the noise and the SLOPE spread
+(datasheet section 1, design notes 12 and 28).
+
 ```
  VDD ─┬───────────────┬────────────────┬──────────────────┬────────────┐
   bgr_startup     bgr_coreamp      bgr_amp (buffer)    bgr_cmp x2     bgr_ctrl
