@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -122,6 +123,11 @@ def load_network(vref="VREF", sense="SENSE", ground="0"):
     return lines
 
 
+# Processor seconds of every ngspice run of a bench, one "stem seconds" line a
+# run, read by scripts/bench_times.py. signoff records only wall time.
+CPU_FILE = "ngspice_cpu.txt"
+
+
 def run(env, stem, deck_lines):
     """Write and run one deck in the bench folder; returns the log text."""
     folder = env["SIGNOFF_DIR"]
@@ -129,9 +135,14 @@ def run(env, stem, deck_lines):
     log = os.path.join(folder, stem + ".log")
     with open(deck, "w") as handle:
         handle.write("\n".join(deck_lines) + "\n.end\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    with open(os.path.join(folder, CPU_FILE), "a") as handle:
+        handle.write("%s %.2f\n" % (stem, cpu))
     text = open(log).read()
     fatal = FATAL.search(text)
     if result.returncode != 0 or fatal:
@@ -159,6 +170,29 @@ def read_table(path, names):
     for k, name in enumerate(names):
         table[name] = [r[2 * k + 1] for r in rows]
     return table
+
+
+def read_raw(path):
+    """Variable names and points of an ascii rawfile written by ngspice."""
+    if not os.path.exists(path):
+        raise SimError("missing result %s" % path)
+    lines = open(path).read().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:")
+        names = [lines[start + 1 + k].split()[1] for k in range(count)]
+        tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise SimError("%s: not an ascii rawfile" % path)
+    if count < 1 or not tokens or len(tokens) % (count + 1):
+        raise SimError("%s: %d values do not fill points of %d variables" % (path, len(tokens), count))
+    points = []
+    for first in range(0, len(tokens), count + 1):
+        try:
+            points.append([float(t) for t in tokens[first + 1:first + 1 + count]])
+        except ValueError:
+            raise SimError("%s: unreadable value in point %d" % (path, len(points)))
+    return names, points
 
 
 def figure(name, value, unit=""):

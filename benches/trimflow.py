@@ -72,28 +72,100 @@ def readings(env, stem="insertion"):
 # Trimmed sweeps
 # ------------------------------------------------------------------------------
 # Member 0 is needed below the 17 C trigger and member 2 above the 52 C one,
-# each with margin for the trips, and member 1 over the whole range. Every
-# point of a temperature sweep restarts with gmin stepping (about 3 s), so the
-# point count sets the run time. The curves bend by about 0.65 uV/C^2, so a
-# 5 C grid read by linear interpolation is off by 4 uV at most.
+# each with margin for the trips, and member 1 over the whole range. The
+# curves bend by about 0.65 uV/C^2, so a 5 C grid read by linear
+# interpolation is off by 4 uV at most.
 SWEEPS = {0: (-20, 30), 1: (-20, 85), 2: (40, 85)}
 STEP_C = 5
 SWEEP_NAMES = ["vref", "va", "vth17", "vth52"]
+SWEEP_NODES = "v(load) v(xdut.VA) v(xdut.VTH17) v(xdut.VTH52)"
+
+# Every point of a dc temp sweep of the macro restarts from zero with gmin
+# stepping (about 1000 Newton iterations). Each member is instead solved once
+# cold at the middle of its range, and each point is then an operating point
+# started from nodesets of that solution (about 50 iterations). The nodesets
+# must come from the same codes. They cover the top level and one level into
+# each block but the strings (258 nodes), because ngspice clears the matrix
+# row of every nodeset node at each early iteration, and the top level with
+# bgr_startup alone did not converge. From nodesets Newton stopped 0.12 mV
+# short of the cold solution at the default RELTOL, so the warm decks use 1e-6.
+WARM_RELTOL = 1e-6
+WARM_SKIP = ("xstr",)
+
+
+def temperatures(first, last, step=STEP_C):
+    count = int(round((last - first) / step))
+    return [first + k * step for k in range(count + 1)]
+
+
+def warm_nodes(names):
+    """Node voltages worth a nodeset: the top level and one level into every block but the strings."""
+    kept = []
+    for name in names:
+        if not name.startswith("v(") or "#" in name:
+            continue
+        parts = name[2:-1].split(".")
+        if len(parts) > 3 or (len(parts) == 3 and parts[1] in WARM_SKIP):
+            continue
+        kept.append(name)
+    return kept
+
+
+def seed_points(env, jobs, stem="seed"):
+    """One cold operating point a job {key: (codes, temperature)}; returns {key: (nodesets, voltages)}."""
+    lines = analog_deck(env, "cold operating points for the warm sweeps")
+    lines += [".option noopiter", ".control", "set num_threads=1", "set filetype=ascii"]
+    paths = {}
+    for key, (codes, temp) in sorted(jobs.items()):
+        paths[key] = os.path.join(env["SIGNOFF_DIR"], "%s_%s.raw" % (stem, key))
+        lines += set_codes(env, codes)
+        lines += ["option temp=%g" % temp, "op", "write %s" % paths[key]]
+    lines += [".endc"]
+    bgrsim.run(env, stem, lines)
+    result = {}
+    for key, path in paths.items():
+        names, points = bgrsim.read_raw(path)
+        if len(points) != 1:
+            raise bgrsim.SimError("%s: %d points, expected one" % (path, len(points)))
+        values = dict(zip(names, points[0]))
+        kept = warm_nodes(names)
+        if not kept:
+            raise bgrsim.SimError("%s: no node voltages to start from" % path)
+        result[key] = ([".nodeset %s=%.12g" % (name, values[name]) for name in kept], values)
+    return result
+
+
+def warm_sweep(env, title, codes, nodesets, temps, path, names=SWEEP_NAMES, nodes=SWEEP_NODES,
+               stem="warm"):
+    """One operating point a temperature from the nodesets; returns the table with x = temps."""
+    if os.path.exists(path):
+        os.remove(path)
+    lines = analog_deck(env, title, codes)
+    lines += [".option reltol=%g" % WARM_RELTOL] + nodesets
+    lines += [".control", "set num_threads=1", "set appendwrite"]
+    for temp in temps:
+        lines += ["option temp=%g" % temp, "op",
+                  "let temperature = %g" % temp, "setscale temperature",
+                  "wrdata %s %s" % (path, nodes)]
+    lines += [".endc"]
+    bgrsim.run(env, stem, lines)
+    table = bgrsim.read_table(path, names)
+    if [round(t, 3) for t in table["x"]] != [round(t, 3) for t in temps]:
+        raise bgrsim.SimError("%s: temperatures %r" % (path, table["x"]))
+    return table
 
 
 def sweeps(env, slope, level, step, stem="trimmed"):
-    """Each member forced with the trimmed codes in its own run."""
+    """Each member forced with the trimmed codes, warm-started from its own cold point."""
+    codes = {m: bgrsim.select_codes(m, slope, level, step) for m in SWEEPS}
+    middles = {"m%d" % m: (codes[m], (first + last) / 2.0) for m, (first, last) in SWEEPS.items()}
+    seeds = seed_points(env, middles, "%s_seed" % stem)
     tables = {}
     for member, (first, last) in sorted(SWEEPS.items()):
-        codes = bgrsim.select_codes(member, slope, level, step)
-        lines = analog_deck(env, "trimmed temperature sweep, member %d" % member, codes)
         path = os.path.join(env["SIGNOFF_DIR"], "%s_m%d.txt" % (stem, member))
-        lines += [".control", "set num_threads=1",
-                  "dc temp %g %g %g" % (first, last, STEP_C),
-                  "wrdata %s v(load) v(xdut.VA) v(xdut.VTH17) v(xdut.VTH52)" % path,
-                  ".endc"]
-        bgrsim.run(env, "%s_m%d" % (stem, member), lines)
-        tables[member] = bgrsim.read_table(path, SWEEP_NAMES)
+        tables[member] = warm_sweep(env, "trimmed temperature sweep, member %d" % member,
+                                    codes[member], seeds["m%d" % member][0], temperatures(first, last),
+                                    path, stem="%s_m%d" % (stem, member))
     return tables
 
 

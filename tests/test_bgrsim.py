@@ -172,3 +172,25 @@ def test_kit_netlist_missing_fails(env, tmp_path):
     env["SIGNOFF_NETLIST"] = str(tmp_path / "absent.spice")
     with pytest.raises(SimError):
         bgrsim.kit_cells(env, bgrsim.BENCH_CELLS)
+
+
+# ------------------------------------------------------------------------------
+# read_raw
+# ------------------------------------------------------------------------------
+
+def test_raw_points():
+    names, points = bgrsim.read_raw(str(CASES / "raw_known.raw"))
+    assert names == ["temp-sweep", "v(load)", "v(xdut.xcore.va)", "i(v_vdd)"]
+    assert points == [[-20.0, 1.1980394771, 0.7835852245, -2.58e-05],
+                      [85.0, 1.199312, 0.5871, -2.71e-05]]
+
+
+@pytest.mark.parametrize("case", ["raw_short.raw", "raw_garbled.raw", "wrdata_known.txt"])
+def test_raw_garbled_fails(case):
+    with pytest.raises(SimError):
+        bgrsim.read_raw(str(CASES / case))
+
+
+def test_raw_missing_fails(tmp_path):
+    with pytest.raises(SimError):
+        bgrsim.read_raw(str(tmp_path / "absent.raw"))
