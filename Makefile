@@ -16,7 +16,7 @@ KIT_V      = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 FLOW_DONE  = build/flow/flow.done
 CTRL_FINAL = build/flow/results/sky130hd/bgr_ctrl/base/6_final.v
 
-.PHONY: all rtl cosim flow taps check-taps unit ctrl-test logic signoff test clean
+.PHONY: all rtl cosim flow taps check-taps unit ctrl-test logic signoff test times clean
 
 # ------------------------------------------------------------------------------
 # Main run: the whole macro at the typical corner
@@ -101,6 +101,11 @@ signoff: rtl layout flow
 	done
 
 test: unit ctrl-test signoff
+
+# Wall time per bench of the last sign-off run, with the ngspice CPU time that
+# the command benches log
+times:
+	$(PYTHON) scripts/bench_times.py build/signoff/bgr
 
 clean:
 	rm -rf build

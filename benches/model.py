@@ -26,9 +26,9 @@ RTL = [os.path.join(bgrsim.ROOT, "rtl", name) for name in ("bgr_ctrl.sv", "bgr_m
 # Temperatures
 # ------------------------------------------------------------------------------
 # The model is fitted on a 10.5 C grid and compared half a grid step away,
-# at temperatures it was not fitted on, plus both ends of the range. Each
-# point is a fresh operating point of the macro, so the counts set the run
-# time: 33 nominal, 5 code and 21 trimmed points.
+# at temperatures it was not fitted on, plus both ends of the range: 33
+# nominal, 5 code and 21 trimmed points. The sweeps start from nodesets of
+# one cold point a member, as the trimmed sweeps of the trim bench do.
 FIT_GRID = (-20.0, 85.0, 10.5)
 CODE_TEMP = 32.5
 COMPARE = {0: [(-14.75, 27.25, 10.5)],
@@ -38,12 +38,6 @@ STEP_PROBE = 7
 LEVEL_PROBES = (127, 0)
 
 TRIGGERS = {"hot17": (17.0, 0), "hot52": (52.0, 1)}
-SWEEP_NAMES = ["vref", "va", "vth17", "vth52"]
-SWEEP_NODES = "v(load) v(xdut.VA) v(xdut.VTH17) v(xdut.VTH52)"
-
-
-def dc_line(first, last, step):
-    return "dc temp %g %g %g" % (first, last, step)
 
 
 def points(first, last, step):
@@ -55,69 +49,43 @@ def points(first, last, step):
 # ------------------------------------------------------------------------------
 
 def nominal_runs(env):
-    """Each member over the fit grid, then the code probes, at nominal codes."""
-    folder = env["SIGNOFF_DIR"]
+    """Each member over the fit grid and the code probes, at nominal codes."""
     nominal = bgrsim.NOMINAL
-    lines = trimflow.analog_deck(env, "model fit, member curves and code steps")
-    lines += [".control", "set num_threads=1"]
-    files = {}
+    grid = points(*FIT_GRID)
+    runs, probes = {}, {}
     for member in range(3):
-        codes = bgrsim.select_codes(member, nominal["slope"], nominal["level"], nominal["step"])
-        files[member] = os.path.join(folder, "fit_m%d.txt" % member)
-        lines += trimflow.set_codes(env, codes)
-        lines += [dc_line(*FIT_GRID), "wrdata %s %s" % (files[member], SWEEP_NODES)]
-
-    probes = []
-    for member in range(3):
+        runs["m%d" % member] = ("model fit, member %d" % member,
+                                bgrsim.select_codes(member, nominal["slope"], nominal["level"],
+                                                    nominal["step"]), grid)
         step = list(nominal["step"])
         step[member] = STEP_PROBE
-        probes.append(("step%d" % member, bgrsim.select_codes(member, nominal["slope"],
-                                                             nominal["level"], step)))
+        probes["step%d" % member] = (bgrsim.select_codes(member, nominal["slope"], nominal["level"], step),
+                                     CODE_TEMP)
     for level in LEVEL_PROBES:
-        probes.append(("level%d" % level, bgrsim.select_codes(1, nominal["slope"], level,
-                                                              nominal["step"])))
-    for name, codes in probes:
-        files[name] = os.path.join(folder, "fit_%s.txt" % name)
-        lines += trimflow.set_codes(env, codes)
-        lines += [dc_line(CODE_TEMP, CODE_TEMP, 1), "wrdata %s v(load)" % files[name]]
-    lines += [".endc"]
-    bgrsim.run(env, "fit", lines)
-
-    tables = {m: bgrsim.read_table(files[m], SWEEP_NAMES) for m in range(3)}
-    grid = points(*FIT_GRID)
-    for member, table in tables.items():
-        if [round(t, 3) for t in table["x"]] != grid:
-            raise bgrsim.SimError("fit sweep m%d: temperatures %r" % (member, table["x"]))
-    probed = {}
-    for name, _ in probes:
-        table = bgrsim.read_table(files[name], ["vref"])
-        if len(table["vref"]) != 1 or round(table["x"][0], 3) != CODE_TEMP:
-            raise bgrsim.SimError("code probe %s: temperatures %r" % (name, table["x"]))
-        probed[name] = table["vref"][0]
-    return tables, probed
+        probes["level%d" % level] = (bgrsim.select_codes(1, nominal["slope"], level, nominal["step"]),
+                                     CODE_TEMP)
+    tables, probed = trimflow.warm_sweeps(env, runs, "fit", probes)
+    for name, values in probed.items():
+        if "v(load)" not in values:
+            raise bgrsim.SimError("code probe %s: no v(load)" % name)
+    return ({m: tables["m%d" % m] for m in range(3)},
+            {name: values["v(load)"] for name, values in probed.items()})
 
 
 def trimmed_runs(env, codes):
     """Each member forced with the die's trimmed codes, at the comparison points."""
-    folder = env["SIGNOFF_DIR"]
     slope, level, step = codes
-    result = {}
+    runs = {}
     for member, ranges in sorted(COMPARE.items()):
-        select = bgrsim.select_codes(member, slope, level, step)
-        lines = trimflow.analog_deck(env, "model comparison, trimmed member %d" % member, select)
-        lines += [".control", "set num_threads=1"]
-        paths = []
-        for index, span in enumerate(ranges):
-            paths.append(os.path.join(folder, "compare_m%d_%d.txt" % (member, index)))
-            lines += [dc_line(*span), "wrdata %s v(load)" % paths[-1]]
-        lines += [".endc"]
-        bgrsim.run(env, "compare_m%d" % member, lines)
-        for span, path in zip(ranges, paths):
-            table = bgrsim.read_table(path, ["vref"])
-            if [round(t, 3) for t in table["x"]] != points(*span):
-                raise bgrsim.SimError("%s: temperatures %r" % (path, table["x"]))
-            for temp, volts in zip(table["x"], table["vref"]):
-                result[(member, round(temp, 3))] = volts
+        runs["m%d" % member] = ("model comparison, trimmed member %d" % member,
+                                bgrsim.select_codes(member, slope, level, step),
+                                sum((points(*span) for span in ranges), []))
+    tables, _ = trimflow.warm_sweeps(env, runs, "compare", names=["vref"], nodes="v(load)")
+    result = {}
+    for member in COMPARE:
+        table = tables["m%d" % member]
+        for temp, volts in zip(table["x"], table["vref"]):
+            result[(member, round(temp, 3))] = volts
     return result
 
 

@@ -81,14 +81,17 @@ SWEEP_NAMES = ["vref", "va", "vth17", "vth52"]
 SWEEP_NODES = "v(load) v(xdut.VA) v(xdut.VTH17) v(xdut.VTH52)"
 
 # Every point of a dc temp sweep of the macro restarts from zero with gmin
-# stepping (about 1000 Newton iterations). Each member is instead solved once
-# cold at the middle of its range, and each point is then an operating point
-# started from nodesets of that solution (about 50 iterations). The nodesets
-# must come from the same codes. They cover the top level and one level into
-# each block but the strings (258 nodes), because ngspice clears the matrix
-# row of every nodeset node at each early iteration, and the top level with
-# bgr_startup alone did not converge. From nodesets Newton stopped 0.12 mV
-# short of the cold solution at the default RELTOL, so the warm decks use 1e-6.
+# stepping (about 1000 Newton iterations). A sweep is instead cut into
+# segments of at most 55 C, each segment is solved once cold at its middle,
+# and each point is then an operating point started from nodesets of that
+# solution (about 50 iterations). Points further than about 25 C from the
+# cold point fell back to gmin stepping. The nodesets must come from the same
+# codes. They cover the top level and one level into each block but the
+# strings (258 nodes), because ngspice clears the matrix row of every nodeset
+# node at each early iteration, and the top level with bgr_startup alone did
+# not converge. From nodesets Newton stopped 0.12 mV short of the cold
+# solution at the default RELTOL, so the warm decks use 1e-6.
+WARM_SPAN = 55.0
 WARM_RELTOL = 1e-6
 WARM_SKIP = ("xstr",)
 
@@ -96,6 +99,22 @@ WARM_SKIP = ("xstr",)
 def temperatures(first, last, step=STEP_C):
     count = int(round((last - first) / step))
     return [first + k * step for k in range(count + 1)]
+
+
+def segments(temps, span=WARM_SPAN):
+    """Ascending temperatures cut into the fewest runs of equal count that span at most span."""
+    ordered = sorted(temps)
+    count = 1
+    while True:
+        size = -(-len(ordered) // count)
+        cut = [ordered[k:k + size] for k in range(0, len(ordered), size)]
+        if all(part[-1] - part[0] <= span + 1e-9 for part in cut):
+            return cut
+        count += 1
+
+
+def middle(temps):
+    return (min(temps) + max(temps)) / 2.0
 
 
 def warm_nodes(names):
@@ -135,38 +154,55 @@ def seed_points(env, jobs, stem="seed"):
     return result
 
 
-def warm_sweep(env, title, codes, nodesets, temps, path, names=SWEEP_NAMES, nodes=SWEEP_NODES,
-               stem="warm"):
-    """One operating point a temperature from the nodesets; returns the table with x = temps."""
+def warm_sweep(env, title, codes, parts, path, names=SWEEP_NAMES, nodes=SWEEP_NODES, stem="warm"):
+    """One deck a segment [(nodesets, temps)], one operating point a temperature, in one table."""
     if os.path.exists(path):
         os.remove(path)
-    lines = analog_deck(env, title, codes)
-    lines += [".option reltol=%g" % WARM_RELTOL] + nodesets
-    lines += [".control", "set num_threads=1", "set appendwrite"]
-    for temp in temps:
-        lines += ["option temp=%g" % temp, "op",
-                  "let temperature = %g" % temp, "setscale temperature",
-                  "wrdata %s %s" % (path, nodes)]
-    lines += [".endc"]
-    bgrsim.run(env, stem, lines)
+    for index, (nodesets, temps) in enumerate(parts):
+        lines = analog_deck(env, title, codes)
+        lines += [".option reltol=%g" % WARM_RELTOL] + nodesets
+        lines += [".control", "set num_threads=1", "set appendwrite"]
+        for temp in temps:
+            lines += ["option temp=%g" % temp, "op",
+                      "let temperature = %g" % temp, "setscale temperature",
+                      "wrdata %s %s" % (path, nodes)]
+        lines += [".endc"]
+        bgrsim.run(env, stem if len(parts) == 1 else "%s_%d" % (stem, index), lines)
     table = bgrsim.read_table(path, names)
-    if [round(t, 3) for t in table["x"]] != [round(t, 3) for t in temps]:
+    expected = [round(t, 3) for _, temps in parts for t in temps]
+    if [round(t, 3) for t in table["x"]] != expected:
         raise bgrsim.SimError("%s: temperatures %r" % (path, table["x"]))
     return table
 
 
-def sweeps(env, slope, level, step, stem="trimmed"):
-    """Each member forced with the trimmed codes, warm-started from its own cold point."""
-    codes = {m: bgrsim.select_codes(m, slope, level, step) for m in SWEEPS}
-    middles = {"m%d" % m: (codes[m], (first + last) / 2.0) for m, (first, last) in SWEEPS.items()}
-    seeds = seed_points(env, middles, "%s_seed" % stem)
+def warm_sweeps(env, sweeps, stem, cold=None, names=SWEEP_NAMES, nodes=SWEEP_NODES):
+    """Warm sweeps {key: (title, codes, temperatures)}, their cold points and the extra cold
+    points {key: (codes, temperature)} in one deck; returns the tables, in ascending
+    temperature, and the voltages of the extra points."""
+    jobs, parts = dict(cold or {}), {}
+    for key, (title, codes, temps) in sweeps.items():
+        parts[key] = segments(temps)
+        for index, part in enumerate(parts[key]):
+            jobs["%s_%d" % (key, index)] = (codes, middle(part))
+    if len(jobs) != len(cold or {}) + sum(len(p) for p in parts.values()):
+        raise bgrsim.SimError("cold point names clash: %s" % ", ".join(sorted(cold)))
+    seeds = seed_points(env, jobs, "%s_seed" % stem)
     tables = {}
-    for member, (first, last) in sorted(SWEEPS.items()):
-        path = os.path.join(env["SIGNOFF_DIR"], "%s_m%d.txt" % (stem, member))
-        tables[member] = warm_sweep(env, "trimmed temperature sweep, member %d" % member,
-                                    codes[member], seeds["m%d" % member][0], temperatures(first, last),
-                                    path, stem="%s_m%d" % (stem, member))
-    return tables
+    for key, (title, codes, temps) in sorted(sweeps.items()):
+        path = os.path.join(env["SIGNOFF_DIR"], "%s_%s.txt" % (stem, key))
+        warm = [(seeds["%s_%d" % (key, index)][0], part) for index, part in enumerate(parts[key])]
+        tables[key] = warm_sweep(env, title, codes, warm, path, names, nodes, "%s_%s" % (stem, key))
+    return tables, {key: seeds[key][1] for key in (cold or {})}
+
+
+def sweeps(env, slope, level, step, stem="trimmed"):
+    """Each member forced with the trimmed codes."""
+    runs = {}
+    for member, (first, last) in SWEEPS.items():
+        runs["m%d" % member] = ("trimmed temperature sweep, member %d" % member,
+                                bgrsim.select_codes(member, slope, level, step), temperatures(first, last))
+    tables, _ = warm_sweeps(env, runs, stem)
+    return {member: tables["m%d" % member] for member in SWEEPS}
 
 
 # ------------------------------------------------------------------------------

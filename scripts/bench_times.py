@@ -7,6 +7,7 @@ import argparse
 import glob
 import json
 import os
+import subprocess
 import sys
 
 CPU_FILE = "ngspice_cpu.txt"
@@ -33,8 +34,22 @@ def check_seconds(folder):
         raise TimeError("%s: unreadable report (%s)" % (path, error))
 
 
+def born(path):
+    """Creation time of a file, or None where the file system keeps none."""
+    result = subprocess.run(["stat", "-c", "%W", path], capture_output=True, text=True)
+    try:
+        seconds = float(result.stdout.strip())
+    except ValueError:
+        return None
+    return seconds if result.returncode == 0 and seconds > 0 else None
+
+
 def tool_seconds(run):
-    """Wall seconds of every tool log in a run folder, from its .cmd and log times."""
+    """Wall seconds of every tool log in a run folder.
+
+    signoff writes the .cmd file before a run waits for a core, and opens the
+    log when the tool starts, so a run is timed from the log's creation where
+    the file system records it."""
     commands = sorted(glob.glob(os.path.join(run, "*.log.cmd")))
     if not commands:
         raise TimeError("%s: no tool log" % run)
@@ -43,7 +58,8 @@ def tool_seconds(run):
         log = command[:-len(".cmd")]
         if not os.path.exists(log):
             raise TimeError("%s: %s has no log" % (run, os.path.basename(command)))
-        seconds = os.path.getmtime(log) - os.path.getmtime(command)
+        start = born(log)
+        seconds = os.path.getmtime(log) - (os.path.getmtime(command) if start is None else start)
         if seconds < 0:
             raise TimeError("%s: log older than its command" % log)
         total += seconds

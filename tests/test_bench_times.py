@@ -17,6 +17,12 @@ import bench_times                           # noqa: E402
 START = 1_700_000_000.0
 
 
+@pytest.fixture(autouse=True)
+def no_birth_time(monkeypatch):
+    """Creation times cannot be set, so the runs are timed from their .cmd files."""
+    monkeypatch.setattr(bench_times, "born", lambda path: None)
+
+
 def tool(run, stem, seconds):
     run.mkdir(parents=True, exist_ok=True)
     command, log = run / (stem + ".log.cmd"), run / (stem + ".log")
@@ -107,6 +113,14 @@ def test_run_without_logs_fails(tmp_path):
     (folder / "spec" / "whole" / "tt").mkdir(parents=True)
     with pytest.raises(bench_times.TimeError):
         bench_times.collect(str(folder))
+
+
+def test_creation_time_starts_a_queued_run(tmp_path, monkeypatch):
+    folder = project(tmp_path)
+    queued = str(folder / "spec" / "trim" / "tt_sample_2" / "command.log")
+    monkeypatch.setattr(bench_times, "born", lambda path: START + 400 if path == queued else None)
+    main = dict(bench_times.collect(str(folder))[1])["main"]
+    assert main["trim"][1] == pytest.approx(300.0 + 80.0)
 
 
 def test_garbled_cpu_fails(tmp_path):

@@ -20,6 +20,15 @@ def test_temperatures_of_member_ranges():
     assert len(trimflow.temperatures(-20, 85)) == 22
 
 
+def test_segments_cut_wide_sweeps_evenly():
+    assert trimflow.segments(trimflow.temperatures(-20, 30)) == [trimflow.temperatures(-20, 30)]
+    assert trimflow.segments(trimflow.temperatures(-20, 85)) == [trimflow.temperatures(-20, 30),
+                                                                 trimflow.temperatures(35, 85)]
+    assert trimflow.segments([85, -20, 30, 0]) == [[-20, 0], [30, 85]]
+    assert trimflow.segments([150, 0, 30, 60, 90, 120]) == [[0, 30], [60, 90], [120, 150]]
+    assert trimflow.segments([10, 40, 70], span=100) == [[10, 40, 70]]
+
+
 def test_warm_nodes_skip_strings_and_device_nodes():
     names = ["temp-sweep", "v(load)", "v(xdut.vo)", "v(xdut.xcore.va)", "v(xdut.xstr.lv_12)",
              "v(xdut.xcore.xr1.rb)", "v(m.xdut.xcore.m1#body)", "i(v_vdd)", "v(xdut.xsu.vs)"]
@@ -37,19 +46,23 @@ def env(tmp_path, monkeypatch):
 
 
 def written(monkeypatch, rows):
-    """A run that writes one row of values a temperature set in its deck."""
+    """A run that appends one row of values a temperature set in its deck."""
+    left = list(rows)
+
     def run(env, stem, lines):
         temps = [float(line.split("=")[1]) for line in lines if line.startswith("let temperature")]
-        with open(lines[-2].split()[1], "w") as handle:
-            for temp, row in zip(temps, rows):
-                handle.write(" ".join("%.10e %.10e" % (temp, value) for value in row) + "\n")
+        with open(lines[-2].split()[1], "a") as handle:
+            for temp in temps:
+                if left:
+                    row = left.pop(0)
+                    handle.write(" ".join("%.10e %.10e" % (temp, value) for value in row) + "\n")
         return ""
     monkeypatch.setattr(bgrsim, "run", run)
 
 
 def test_warm_sweep_takes_temperatures_in_order(env, tmp_path, monkeypatch):
     written(monkeypatch, [(1.1990, 0.70), (1.2001, 0.65)])
-    table = trimflow.warm_sweep(env, "t", None, [], [85, -20], str(tmp_path / "w.txt"),
+    table = trimflow.warm_sweep(env, "t", None, [([], [85]), ([], [-20])], str(tmp_path / "w.txt"),
                                 ["vref", "va"], "v(load) v(xdut.VA)")
     assert table["x"] == [85, -20]
     assert table["vref"] == [1.1990, 1.2001]
@@ -59,5 +72,5 @@ def test_warm_sweep_takes_temperatures_in_order(env, tmp_path, monkeypatch):
 def test_warm_sweep_missing_row_fails(env, tmp_path, monkeypatch):
     written(monkeypatch, [(1.1990, 0.70)])
     with pytest.raises(SimError):
-        trimflow.warm_sweep(env, "t", None, [], [85, -20], str(tmp_path / "w.txt"),
+        trimflow.warm_sweep(env, "t", None, [([], [85, -20])], str(tmp_path / "w.txt"),
                             ["vref", "va"], "v(load) v(xdut.VA)")
