@@ -121,14 +121,18 @@ layout-png: $(CORE_GDS) layout/snapshot.py
 # ------------------------------------------------------------------------------
 # Runs outside CI, results recorded in doc/
 # ------------------------------------------------------------------------------
-.PHONY: crossings spread
+.PHONY: crossings skew spread
 
 crossings: rtl layout
 	bash scripts/crossings.sh
 
+# JOBS sets the cores of each corner's trim run (two corners run at once).
+skew: rtl layout
+	bash scripts/skew.sh
+
 spread: rtl layout
 	mkdir -p build/spread
-	for corner in tt ss_cold ff_hot; do \
+	for corner in tt ss_cold ff_hot sf fs; do \
 	  $(SIGNOFF) sim scripts/spread.toml codes --corner $$corner --samples 30 \
 	    --out build/spread/$$corner > build/spread/$$corner.log 2>&1 || exit 1; \
 	done

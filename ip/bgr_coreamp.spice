@@ -19,7 +19,9 @@ xinvn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 xbsw IB EN nb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbclr nb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * output gate to VDD and OUT to VSS while disabled
-xgoff yr EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* xgoff is long because at minimum length it leaks 2 nA into yr at fs and
+* 85 C, which the input pair balances with 0.2 mV of offset.
+xgoff yr EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoclr OUT enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Cascode gate bias off while disabled. vbc is left floating, since a clamp
@@ -78,9 +80,12 @@ xncr yr vcn nr VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20
 xcasl yl vbc xl xl sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcasr yr vbc xr xr sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* load mirror, 128 um2 each, with 180 kOhm degeneration against its offset share
-xldl xl yl sl VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xldr xr yl sr VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* Load mirror, 128 um2 each, with 180 kOhm degeneration against its offset
+* share. Its VSG is all the headroom of the left load and cascode, and the
+* kit's fs corner lowers it by 140 mV, so W/L is 2 to keep both saturated at
+* 85 C.
+xldl xl yl sl VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xldr xr yl sr VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrdl VDD sl VSS sky130_fd_pr__res_high_po w=0.35 l=197.5
 xrdr VDD sr VSS sky130_fd_pr__res_high_po w=0.35 l=197.5
 
@@ -88,8 +93,9 @@ xrdr VDD sr VSS sky130_fd_pr__res_high_po w=0.35 l=197.5
 * Output stage and compensation
 * ------------------------------------------------------------------------------
 * Long for a low drain conductance, which sets the low-frequency supply
-* rejection of VO. Runs near the load gate voltage at the core current.
-xout OUT yr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* rejection of VO. Its gate sits within 30 mV of the load gate at the core
+* current, which also leaves the right cascode its headroom.
+xout OUT yr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 xcc  OUT cz sky130_fd_pr__cap_mim_m3_1 w={sqrt(cc*500)} l={sqrt(cc*500)}
 xrz  cz nr VSS sky130_fd_pr__res_high_po w=0.35 l={max((rz*1000-683)*0.35/317.4-0.247,0.5)}
