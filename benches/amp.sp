@@ -6,7 +6,7 @@ bgr_amp testbench, core loop and Kelvin buffer
 * ------------------------------------------------------------------------------
 * Supply, enable and bias
 * ------------------------------------------------------------------------------
-.param cc_core=0.45 rz_core=1 cc_buf=2 rz_buf=1 sink_buf=6 cb_buf=12
+.param cc_core=0.45 rz_core=1 cc_buf=4 rz_buf=1 sink_buf=6 cn_buf=2
 
 * each amplifier has a supply source of its own for its current
 vdd   vdd  0 dc {vdd} ac 0
@@ -57,7 +57,7 @@ vtap  vtaps 0 1.165
 xrtap vtaps vtap 0 sky130_fd_pr__res_high_po w=0.35 l=551
 xctap vtap 0 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
-xbuf  vddb 0 en ibb vtap inn vrefc bgr_amp cc={cc_buf} rz={rz_buf} sink={sink_buf} cb={cb_buf}
+xbuf  vddb 0 en ibb vtap inn vrefc bgr_amp cc={cc_buf} rz={rz_buf} sink={sink_buf} cn={cn_buf}
 
 vpb   vrefc vref 0 ac 0
 iib   0 vrefc 0 ac 0

@@ -26,7 +26,7 @@ xstr vdd 0 vo sense bufen vtap vfb vth17 vth52
 xacore vdd 0 en iba1 sa sb voc bgr_coreamp cc=3 rz=1
 vpc voc vo 0 ac 0
 iic 0 voc 0 ac 0
-xabuf vdd 0 bufen iba2 vtap vfb vrefc bgr_amp cc=2 rz=1 sink=6 cb=12
+xabuf vdd 0 bufen iba2 vtap vfb vrefc bgr_amp cc=4 rz=1 sink=6 cn=2
 vpb vrefc vref 0 ac 0
 iib 0 vrefc 0 ac 0
 xc17 vdd 0 en ibc1 vth17 va hot17 bgr_cmp

@@ -1,12 +1,12 @@
 * ------------------------------------------------------------------------------
-* bgr_amp.spice   two-stage error amplifier
+* bgr_amp.spice   Kelvin buffer amplifier
 * ------------------------------------------------------------------------------
 * cc is the compensation capacitor in pF and rz its series resistor in kOhm
-* (1.2 kOhm at least). Both return from OUT into the source of the right load
-* cascode (xr). sink is the output bias sink in uA, cb the cascode gate filter
+* (1.2 kOhm at least). Both return from OUT into the source of the right input
+* cascode (nr). sink is the output bias sink in uA, cn the input cascode gate
 * capacitor in pF.
 
-.subckt bgr_amp VDD VSS EN IB INP INN OUT cc=1 rz=1 sink=0.5 cb=5
+.subckt bgr_amp VDD VSS EN IB INP INN OUT cc=4 rz=1 sink=6 cn=2
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -22,10 +22,9 @@ xbclr nb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 xgoff yr EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoclr OUT enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Start the cascode gate from VSS. Its filter is slow, and coming down from
-* VDD would leave the first stage without current for several microseconds.
+* Cascode gate bias off while disabled. vbc is left floating, since a clamp
+* to VSS would draw current from vcn through xcnm and xcbd.
 xcbsw rbt enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcbclr vbc enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------
 * Bias mirror, 0.5 uA units
@@ -34,33 +33,53 @@ xcbclr vbc enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.1
 xbd   nb   nb VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail1 tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail2 tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* third unit carries the input cascode gate diode
+xtail3 tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcsnk vbc  nb VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * sink scales with the sink parameter for the buffer pull-down
 xosnk OUT  nb VSS VSS sky130_fd_pr__nfet_01v8 w={10*sink} l=2 nf=1 ad={2.9*sink} as={2.9*sink} pd={20*sink+0.58} ps={20*sink+0.58}
 
-* cascode gate, a replica cascode below 360 kOhm holds the loads 0.09 V above triode
-xrcb rbt cb VSS sky130_fd_pr__res_high_po w=0.35 l=396
-xcbd vbc vbc cb cb sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Load cascode gate. A replica cascode below 180 kOhm holds the loads 0.09 V
+* above triode; the resistor carries the replica and its copy, 1 uA.
+xrcb rbt cb VSS sky130_fd_pr__res_high_po w=0.35 l=198
+xcbd vbc vbc cb cb sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Hold the cascode gates to VSS above about 100 kHz. Tracking VDD there would
-* drive supply ripple through xr and cc into the output gate.
-xcbc vbc VSS sky130_fd_pr__cap_mim_m3_1 w={sqrt(cb*500)} l={sqrt(cb*500)}
+* Input cascode gate, one diode above the tail. The diode runs at about sixty
+* times the current density of the cascodes, so the input devices keep about
+* 0.2 V of drain-source voltage and the gate follows the input common mode.
+xcnm vcn vbc cb cb sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcnd vcn vcn tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Park vcn at VDD while disabled, so the cascodes conduct as soon as the tail
+* current starts instead of waiting for cn to charge from VSS.
+xcnset vcn EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Hold vcn to VSS near the crossover. Through the diode it would follow the
+* input common mode, move nr with OUT and take part of cc out of the loop.
+xcnc vcn VSS sky130_fd_pr__cap_mim_m3_1 w={sqrt(cn*500)} l={sqrt(cn*500)}
+
+* No capacitor on vbc. Holding vbc while cb follows VDD would modulate the
+* diode current in xcnm and move both input cascodes with supply ripple.
 
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
 * input pair, 64 um2 each for offset and long for gain
-xinl yl INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xinr yr INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinl nl INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinr nr INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Cascodes sit in wells of their own tied to the source. With the well on
-* VDD the body effect would carry supply ripple to xr and through cc to OUT.
-xcasl yl vbc xl xl sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcasr yr vbc xr xr sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Input cascodes, long for gain. Their sources carry the compensation, since
+* nr follows the input and not VDD.
+xncl yl vcn nl VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xncr yr vcn nr VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* load mirror, 180 kOhm degeneration cuts the load share of the offset
-xldl xl yl sl VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xldr xr yl sr VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Load cascodes sit in wells of their own tied to the source, and are long for
+* gain.
+xcasl yl vbc xl xl sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcasr yr vbc xr xr sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* load mirror, 128 um2 each, with 180 kOhm degeneration against its offset share
+xldl xl yl sl VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xldr xr yl sr VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrdl VDD sl VSS sky130_fd_pr__res_high_po w=0.35 l=197.5
 xrdr VDD sr VSS sky130_fd_pr__res_high_po w=0.35 l=197.5
 
@@ -68,10 +87,16 @@ xrdr VDD sr VSS sky130_fd_pr__res_high_po w=0.35 l=197.5
 * Output stage and compensation
 * ------------------------------------------------------------------------------
 * Long for a low drain conductance, which sets the low-frequency supply
-* rejection of VO. Runs near the load gate voltage at the core current.
+* rejection of VREF.
 xout OUT yr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
+* Damp the pole pair of the cascode compensation loop near 2 MHz, which left
+* a dip in the supply rejection and rang after a load step. The capacitor is
+* returned to VDD, so the output gate follows the supply above 1 MHz.
+xrs  yr ys VSS sky130_fd_pr__res_high_po w=0.35 l=329.8
+xcs  ys VDD sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+
 xcc  OUT cz sky130_fd_pr__cap_mim_m3_1 w={sqrt(cc*500)} l={sqrt(cc*500)}
-xrz  cz xr VSS sky130_fd_pr__res_high_po w=0.35 l={max((rz*1000-683)*0.35/317.4-0.247,0.5)}
+xrz  cz nr VSS sky130_fd_pr__res_high_po w=0.35 l={max((rz*1000-683)*0.35/317.4-0.247,0.5)}
 
 .ends bgr_amp

@@ -18,7 +18,7 @@ xstr    VDD VSS VO SENSE BUFEN VTAP VFB VTH17 VTH52
 xacore  VDD VSS EN IBA1 SA   SB  VO   bgr_coreamp cc=3 rz=1
 * The buffer holds VREF low until VDD and VO are up, so VREF cannot follow
 * VDD while the buffer input stage lacks headroom.
-xabuf   VDD VSS BUFEN IBA2 VTAP VFB VREF bgr_amp cc=2 rz=1 sink=6 cb=12
+xabuf   VDD VSS BUFEN IBA2 VTAP VFB VREF bgr_amp cc=4 rz=1 sink=6 cn=2
 
 * ------------------------------------------------------------------------------
 * Trigger comparators
