@@ -49,9 +49,13 @@ xcbd vbc vbc cb cb sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20
 * 0.2 V of drain-source voltage and the gate follows the input common mode.
 xcnm vcn vbc cb cb sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcnd vcn vcn tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Park vcn at VDD while disabled, so the cascodes conduct as soon as the tail
-* current starts instead of waiting for cn to charge from VSS.
-xcnset vcn EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Park vcn, nl and nr at VSS while disabled. With vcn parked at VDD the
+* cascode sources floated near 1.5 V, and the input pair had to pull nr and cc
+* down before yr could move, so VREF started late and overshot. VTAP is
+* released only after vcn has charged (bgr_strings).
+xcnclr vcn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnlclr nl  enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnrclr nr  enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Hold vcn to VSS near the crossover. Through the diode it would follow the
 * input common mode, move nr with OUT and take part of cc out of the loop.

@@ -67,6 +67,8 @@ FILTER_CAP_PF = 5.0
 FEEDFORWARD_PF = 1.0    # across the level string, keeps VFB low-impedance at 1 MHz
 SELECT_L = 1300         # member select low-pass, about 1.3 MOhm
 SELECT_PF = 2.5         # with the resistor, about 3.3 us, the core loop's response
+RELEASE_L = 1400        # VTAP release delay, about 1.4 MOhm
+RELEASE_PF = 3.0        # with the resistor, about 5 us after BUFEN at ss_cold
 
 
 class Netlist:
@@ -212,7 +214,16 @@ def strings():
     body.append("")
     body.append("* VTAP is held at VSS until the buffer is enabled, so that it then rises")
     body.append("* through the filter and the buffer follows it without slewing.")
-    net.inverter("BUFEN", "bufen_b")
+    body.append("* The clamp lets go about 5 us after BUFEN, once the buffer's input")
+    body.append("* cascode gate has charged from VSS, because a VTAP released at once ran")
+    body.append("* ahead of that gate and VREF overshot. BUFEN falling sets it at once.")
+    body.append("x%s bufen_b BUFEN bufen_r VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 "
+                "ad=0.122 as=0.122 pd=1.42 ps=1.42" % net.name("mn"))
+    body.append("x%s bufen_b BUFEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 "
+                "ad=0.244 as=0.244 pd=2.26 ps=2.26" % net.name("mp"))
+    body.append("xrdly bufen_r VSS VSS sky130_fd_pr__res_high_po w=0.35 l=%g" % RELEASE_L)
+    side = math.sqrt(RELEASE_PF * 500)
+    body.append("xcdly bufen_b VSS sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f" % (side, side))
     body.append("xmclamp VTAP bufen_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 "
                 "ad=0.29 as=0.29 pd=2.58 ps=2.58")
     body.append("")
