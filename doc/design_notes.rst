@@ -426,15 +426,32 @@ the buffer at ff_hot, where the buffer broken alone had 48.8 degrees. Each
 loop is now broken in its own pair of ac runs, voltage and current injection,
 with the other loop's probe closed.
 
-26 CORE_OK glitch during the supply ramp (open)
-===============================================
+26 CORE_OK glitch during the supply ramp
+========================================
 
 In a start-up at 54 C (tt, hunt bench, extracted core) CORE_OK rose at
 9.05 us, fell 18 ns later and rose again at 9.12 us, while VDD was still
 ramping. No clock edge falls in between, so the controller only leaves reset
-twice. The benches take the last rise and print the number of rises. The
-latch's reset inputs (the bias start-up and the VDD detector) are the likely
-cause, and are not yet examined.
+twice. The benches print the number of rises, and an own row holds it at
+exactly 1 on the whole, hunt, enstart and slowramp benches.
+
+On the revision with the VDD detector of note 29 the glitch does not recur.
+CORE_OK rose once in the hunt bench at 19 and 54 C at tt, ss_cold and
+ff_hot, in the whole bench at tt on the nominal die and two seeds, and in the
+enstart and slowramp benches at the three corners (development runs,
+extracted core). It now rises after the 10 us ramp has ended (10.3 to
+14.2 us in the hunt runs), while in the failing run it rose during the ramp.
+With the latch's inputs saved at tt and 54 C, the reset (su and vsb) is
+released 3.7 us before set rises, and nothing asserts reset again, so set and
+reset no longer race. The saved nodes show one artefact of the bench's
+100 ns time step: the latch flips about 27 ns before set rises on the next
+accepted point. With a 5 ns step the order is set, qb, q and CORE_OK within
+4 ns. A flip of that kind during the ramp, while su or vsb still held the
+reset, would give the glitch of the failing run, which points to the
+simulator. The VDD detector trips during a fast ramp at 1.10 V at tt and
+0.92 V at ff_hot, well below its DC level, because its reference and sink
+follow the bias, which is still starting. The glitch was not reproduced, so
+no circuit change was made for it.
 
 27 Crossings of the ranges
 ==========================
@@ -659,6 +676,36 @@ controller left reset. VTAP now rises from power-up and has settled by
 CORE_OK, as VREF does on the transistors. The logic bench and reset test pass
 with it (0 failures, 0 unknown outputs, clean-clone run of commit 7b73a3f).
 
+33 Buffer output on supply steps
+===============================
+
+A VDD step from 1.8 to 1.62 V in 1 us moved VREF up by 172 mV for about 5 us
+at ss_cold (26 mV at tt), and a step from 1.62 to 1.98 V moved it by 46 mV at
+ff_hot (line-step bench, extracted core). VO and VTAP held. With the
+buffer's inner nodes saved at ss_cold, the load cascode gate vbc, held by a
+12 pF capacitor to VSS, read 1.108 V before the step, 1.098 V 1 us after it
+and 0.94 V 40 us later. Its devices have their sources at VDD, so the
+cascodes and then the output device's gate lagged the supply by tens of
+microseconds.
+
+The buffer was rebuilt as the core amplifier is: nfet input cascodes, whose
+gate vcn sits one diode above the tail and is held to VSS by 2 pF, so it
+follows the input and not the supply, and a load cascode gate vbc without a
+capacitor, taken from a replica below 180 kOhm that follows VDD. The
+compensation returns into the source of the right input cascode (note 24).
+While the buffer is disabled, vcn and both cascode sources are held at VSS.
+With vcn parked at VDD instead, the sources floated near 1.5 V, the input
+pair had to discharge them and cc before the output gate could move, and
+VREF overshot after BUFEN. Every bias capacitor of the buffer is now
+returned to the rail that its device's source sits on: cn (vcn, nfet
+cascodes) to VSS and the damping capacitor of note 35 (output gate, pfet
+output device) to VDD.
+
+The table gives the line-step bench's largest VREF excursion for the three
+steps and its 0.1% settling time ([[RUN]]).
+
+[[LINESTEP_TABLE]]
+
 34 Output noise against the supply current
 ==========================================
 
@@ -689,3 +736,101 @@ VREF moves from 1.180 to 1.235 V with the branch current, which LEVEL would
 bring back. No point within the 60 uA supply row reaches 30 uV rms, so no
 noise target is set. A larger core current was not taken into the design
 here, because its start-up, trim and corners were not run.
+
+35 Rejection dip near 2 MHz and load-step ringing
+=================================================
+
+VREF/VDD fell to 16 to 17 dB near 2 MHz at tt and ff_hot, and a 10 uA load
+step with 100 ns edges rang near 0.9 MHz for about 3 us. Both come from the
+same complex pole pair. The compensation capacitor from OUT into the source
+of the right input cascode closes a local loop through that cascode, the
+output gate and the output device, whose natural frequency is about
+sqrt(gm_out g_cas / (C_L C_gate)), near 1.9 MHz with the 20 pF load, and
+whose damping is only about 0.15, because nothing but the cascode's output
+resistance loads the output gate. Near that frequency the loop has no gain
+left against the supply, and a load step excites it.
+
+The variants below were run on the psrr and loop benches at tt (extracted
+core, the other blocks schematic). psrr_min_hf is the lowest VREF/VDD
+rejection from 1 to 10 MHz.
+
+==============================  =============  ==========  ===========
+Variant                         psrr_min_hf    psrr_1m     Buffer PM
+==============================  =============  ==========  ===========
+rz 5 kOhm                       18.1 dB
+rz 15 kOhm                      15.0 dB
+cc 6 pF                         18.1 dB
+1 pF output gate to VDD         25.1 dB        22.4 dB     53 deg
+0.5 pF output gate to VDD       20.8 dB        23.3 dB     61 deg
+600 kOhm and 1 pF to VDD        24.9 dB
+300 kOhm and 1 pF to VDD        [[PSRR_HF_TT]]        [[PSRR_1M_TT]]     [[PM_TT]]
+==============================  =============  ==========  ===========
+
+A larger series resistor or capacitor in the compensation moves the zero but
+not the damping. A capacitor from the output gate to VDD damps the pair and
+makes the gate follow the supply above 1 MHz, but alone it also adds a pole
+that costs phase margin. With 300 kOhm in series the capacitor acts as a
+resistive load on the output gate above about 0.5 MHz, which gives the
+damping without the extra phase. The figures at every corner are in note 33
+and in the datasheet.
+
+36 Core amplifier offset drift at fs
+====================================
+
+At the kit's fs corner (fast nfet, slow pfet) the trim bench gave 14.0 to
+17.7 ppm/C after trim on three mismatch draws, with SLOPE at 14 and 15 of 15
+(review runs). The untrimmed inflections had moved by seven to eight SLOPE
+codes. The kit moves only the MOS models at fs, so the core amplifier was the
+suspect. With its inner nodes saved over temperature (nominal die), its input
+offset rose from 0.01 mV at -20 C to 0.28 mV at 85 C, and about six SLOPE
+codes follow from each millivolt. Two causes were found. The minimum-length
+pfet that pulls the output gate up while disabled leaked about 2 nA into it
+at 85 C, which the input pair balanced with about 0.2 mV. The load mirror's
+VSG is all the headroom of the left load and its cascode, and fs lowered it
+by about 140 mV, so the load cascodes left saturation when hot. The pull-up is
+now 0.5 um long, the load mirror is W/L 2 (16/8 um, the same area), and the
+output device is 24/4 um, so its gate sits within 30 mV of the load gate at
+the core current and the right cascode keeps its headroom. The buffer's
+pull-up was lengthened in the same way.
+
+``make skew`` runs the short benches and the trim at sf and fs on 8 seeds
+from scripts/skew.toml, which includes signoff/bgr.toml and adds the two
+corners. The table gives its run on this revision ([[SKEW_RUN]]).
+
+[[SKEW_TABLE]]
+
+37 Slow-ramp overshoot at the fast nfet corners
+==============================================
+
+With the buffer of note 33 the 1 ms supply ramp overshot 14.9% at ff_hot and
+11.8% at fs (slowramp bench, extracted core), while tt and ss_cold stayed
+below 0.07%. With the inner nodes saved at ff_hot, BUFEN rose at about
+1.31 V. VREF followed VDD less 35 mV until VDD reached about 1.42 V. The
+left input of the buffer took the whole 1 uA pair current, which its
+diode-connected load could not carry, because 1 uA on the 180 kOhm
+degeneration drops exactly the 0.18 V of the cascode replica. That load went
+into triode and its gate fell to about 0.59 V, the left input cascode then
+pulled nl to within 7 mV of the tail, and the pair current moved to the
+right, which held the output gate low. Above about 1.42 V the state is gone.
+
+A replica of 270 kOhm, which gives the load 0.09 V at the full pair current,
+lowered the overshoot to 2.6% at ff_hot and 3.3% at fs, and with a shorter
+input cascode diode (l 2 instead of 6 um) to 1.30% and 3.18%. A 360 kOhm
+replica gave 1.35% and 3.20%, and the same two changes in the core amplifier
+2.90% at fs. With both amplifiers' nodes saved at fs, what was left came
+from the core: while VDD is low the core amplifier drives VO at the supply
+(VO 60 to 90 mV below VDD), and when VO reaches its level near 1.3 V the loop
+needs about 20 us to leave saturation, so VO overshot to 1.272 V against
+1.234 V, and the buffer, enabled at 1.28 V, followed it.
+
+BUFEN now also waits for a headroom detector in bgr_startup, which is high
+once VDD exceeds VO by a PTAT drop of 0.17 V at -20 C to 0.24 V at 85 C. The
+drop is a bias current of the beta multiplier on a resistor of the same
+type, so it does not follow the process corner. While the core amplifier
+drives VO at the supply the detector stays low, and at the 1.62 V minimum
+supply it has 0.15 V in hand. With it and the buffer unchanged, the 1 ms ramp
+overshoots 0.013% at ff_hot and 0.064% at fs (``signoff sim``, extracted
+core). The replica and diode changes gave 0.007% and 0.058% with the
+detector and were not kept, since the buffer is no longer enabled in the
+range where its second state exists. The figures at every corner and
+crossing are in notes 27 and 36 and in the datasheet.
