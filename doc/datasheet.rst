@@ -125,15 +125,20 @@ and settles within 50 us.
 
 The bias generator is a beta multiplier with its own start-up. A kick current
 of about 8 uA raises VO out of the core's zero-current state and is released
-near 1.0 V. CORE_OK is latched once VO is above about 1.0 V and the core
-amplifier's inputs have crossed. The buffer is enabled about 10 us after the
-VDD and VO detectors, and VTAP is held at VSS until then, so VREF rises
-through the VTAP filter without overshoot. The VDD detector trips near
-1.51 V at ss_cold, 1.40 V at tt and 1.31 V at ff_hot, above the supply at
-which the core loop starts to regulate and about 110 mV below the 1.62 V
-minimum supply, so a slow supply ramp carries little of the core loop's
-settling to VREF. EN low holds the controller in reset, turns every bias off
-and pulls VREF to VSS.
+near 1.0 V. CORE_OK is latched once VO is above about 1.0 V, VDD is above the
+level of the VDD detector and the core amplifier's inputs have crossed. The
+VDD detector trips near 1.51 V at ss_cold, 1.40 V at tt and 1.31 V at
+ff_hot, about 110 mV below the 1.62 V minimum supply at ss_cold.
+
+The buffer is enabled (BUFEN) about 10 us after the VO and VDD detectors and
+a headroom detector, which waits until VDD is 0.17 V (-20 C) to 0.24 V
+(85 C) above VO, so that the core amplifier no longer drives VO at the supply.
+While BUFEN is low the buffer's output is held at VSS and VTAP is held at
+VSS, and VTAP is released about 5 us after BUFEN, so VREF rises through the
+VTAP filter. VREF stays below 1 mV until BUFEN and overshoots its settled
+value by at most [[SU_OVERSHOOT]] on the 10 us and 1 ms supply ramps and
+after EN at every corner (section 5). EN low holds the controller in reset,
+turns every bias off and pulls VREF to VSS.
 
 5 Electrical characteristics
 ============================
@@ -177,6 +182,26 @@ moves by the step between adjacent members at 27 C, which is the trim's
 target only at the trigger temperatures.
 
 .. image:: plots/handover.png
+
+5.1 Supply, load and noise
+--------------------------
+
+VREF is specified for 20 pF of MIM at the load, reached through the routing
+of the Kelvin pair, and a load current from 4 uA sunk to 10 uA sourced. An ADC
+reference input that draws up to 10 uA in steps of 100 ns is within that
+load. The table below gives the figures that the line-step, load, enstart and
+noise benches print at each corner ([[RUN51]]). The line steps move VDD from
+1.8 to 1.62 V, from 1.62 to 1.98 V and back to 1.62 V, each in 1 us, at every
+corner. Settling is to 0.1% of the final value. Noise is VREF at the load
+with member 1 forced.
+
+[[TABLE51]]
+
+The output noise spectrum at tt with its largest contributors is shown
+below (noise bench, member 1). Below about 1 kHz it is the flicker of the
+core's pnp devices, and Q1 alone carries about 60% of the power at 1 Hz.
+
+.. image:: plots/noise.png
 
 6 Trim procedure
 ================

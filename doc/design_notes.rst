@@ -828,9 +828,26 @@ once VDD exceeds VO by a PTAT drop of 0.17 V at -20 C to 0.24 V at 85 C. The
 drop is a bias current of the beta multiplier on a resistor of the same
 type, so it does not follow the process corner. While the core amplifier
 drives VO at the supply the detector stays low, and at the 1.62 V minimum
-supply it has 0.15 V in hand. With it and the buffer unchanged, the 1 ms ramp
-overshoots 0.013% at ff_hot and 0.064% at fs (``signoff sim``, extracted
-core). The replica and diode changes gave 0.007% and 0.058% with the
-detector and were not kept, since the buffer is no longer enabled in the
-range where its second state exists. The figures at every corner and
-crossing are in notes 27 and 36 and in the datasheet.
+supply it has 0.15 V in hand. With the detector gating BUFEN directly and the
+buffer unchanged, the 1 ms ramp overshot 0.013% at ff_hot and 0.064% at fs
+(``signoff sim``, extracted core). The replica and diode changes gave 0.007%
+and 0.058% with the detector and were not kept, since the buffer is no longer
+enabled in the range where its second state exists.
+
+Gated directly, however, the detector broke the operating points: the
+insertion deck of the whole bench at tt fell back to a transient at two of
+its six points, and the fallback ended with BUFEN low. A DC sweep of VDD
+from 1.0 V, each point solved afresh, found several states between 1.385 and
+1.425 V (VO at 0.66, 1.11 or 1.27 to 1.33 V) and stopped there, with or
+without the detector, so the macro has no single state just above the VDD
+detector's level, and the new gate made BUFEN depend on which one the solver
+found. A lower-resistance reference (160 and 400 kOhm), low-VT or
+short-load variants, a pull-down of the detector output by the bias start-up
+or the VO detector, the buffer and core amplifier changes above, and a latch
+cleared by the VDD detector all still fell back. A latch that hok sets and
+only EN clears converged at every point, and VREF at 70 C matched the deck
+without the detector to 1 nV. It has one state wherever hok is high, which covers the
+whole supply range, and BUFEN still falls at once with the VDD or VO
+detector. After a supply dip that leaves EN high, BUFEN follows those two
+detectors alone. The figures at every corner and crossing are in notes 27
+and 36 and in the datasheet.
