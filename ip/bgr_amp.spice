@@ -41,16 +41,21 @@ xcsnk vbc  nb VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10
 * sink scales with the sink parameter for the buffer pull-down
 xosnk OUT  nb VSS VSS sky130_fd_pr__nfet_01v8 w={10*sink} l=2 nf=1 ad={2.9*sink} as={2.9*sink} pd={20*sink+0.58} ps={20*sink+0.58}
 
-* Load cascode gate. A replica cascode below 180 kOhm holds the loads 0.09 V
-* above triode; the resistor carries the replica and its copy, 1 uA.
-xrcb rbt cb VSS sky130_fd_pr__res_high_po w=0.35 l=198
+* Load cascode gate. A replica cascode below 270 kOhm holds the loads 0.09 V
+* above triode when one side carries the whole 1 uA of the pair, as it does
+* while VREF is above its level. With 180 kOhm the left load went into triode
+* at VDD below about 1.42 V and the buffer held VREF at the supply. The
+* resistor carries the replica and its copy, 1 uA.
+xrcb rbt cb VSS sky130_fd_pr__res_high_po w=0.35 l=297
 xcbd vbc vbc cb cb sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Input cascode gate, one diode above the tail. The diode runs at about sixty
-* times the current density of the cascodes, so the input devices keep about
-* 0.2 V of drain-source voltage and the gate follows the input common mode.
+* Input cascode gate, one diode above the tail. The diode runs at about
+* twenty times the current density of the cascodes, so the input devices keep
+* drain-source voltage and the gate follows the input common mode, and it is
+* short so that yl can fall far enough for the left side to take the whole
+* pair current at low VDD.
 xcnm vcn vbc cb cb sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcnd vcn vcn tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcnd vcn vcn tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Park vcn, nl and nr at VSS while disabled. With vcn parked at VDD the
 * cascode sources floated near 1.5 V, and the input pair had to pull nr and cc
 * down before yr could move, so VREF started late and overshot. VTAP is

@@ -86,38 +86,6 @@ xsref vs  vn  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.
 xsoff vs  enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcvs  VSS vs  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ holds vs low while VDD ramps
 
-* ------------------------------------------------------------------------------
-* Headroom detector, hok high once VDD is about 0.2 V above VO
-* ------------------------------------------------------------------------------
-* On a slow supply ramp at the fast nfet corners the VDD detector trips near
-* 1.3 V, while the core amplifier still drives VO at the supply and then
-* overshoots by 1 to 3% as it leaves saturation. BUFEN waits until VDD has
-* moved past VO by a PTAT drop that tracks the bias resistor, 0.17 V at -20 C
-* and 0.24 V at 85 C, which leaves 0.15 V to spare at the 1.62 V minimum.
-xhr   VDD hr  VSS sky130_fd_pr__res_high_po w=0.35 l=1600                                      $ about 1.6 MOhm, 0.2 V at 0.125 uA
-xhrs  hr  vn  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ about 0.125 uA
-xht   ht  vn  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 0.25 uA tail
-xha   ha  VO  ht  VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ standard VT keeps ht low for headroom
-xhb   hb  hr  ht  VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhla  ha  ha  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhlb  hb  ha  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhs   hok hb  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ copy of the loads
-xhsl  hok vn  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ about 0.125 uA, one load branch
-xhoff hok enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Headroom latch, hl = NOR(enb, hlb), hlb = NOR(hok, hl)
-* Set once and cleared only by EN. Gated straight by hok, BUFEN followed VO
-* back into the buffer and VTAP clamp, and the operating points near the
-* detector's level failed gmin and source stepping.
-xhl1p hlm1 enb  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhl2p hl   hlb  hlm1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhl1n hl   enb  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhl2n hl   hlb  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhb1p hbm1 hok  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhb2p hlb  hl   hbm1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhb1n hlb  hok  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhb2n hlb  hl   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * vsb = NOT vs
 xvsp  vsb vs  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xvsn  vsb vs  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -193,17 +161,14 @@ xcqb  VDD qb  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.
 * ------------------------------------------------------------------------------
 * Buffer enable, VDD and VO up
 * ------------------------------------------------------------------------------
-* BUFEN takes the VO and VDD detectors and the headroom latch, but not the
-* CORE_OK latch, because that latch on the buffer gave the operating point a
-* second branch. The headroom latch has one state wherever hok is high, which
-* covers the whole supply range. BUFEN rises about 10 us after all three and
-* falls at once.
+* BUFEN takes the two detector levels behind CORE_OK but not its latch,
+* because a latched enable on the buffer gave the operating point a second
+* branch. It rises about 10 us after both detectors, once VO has settled
+* after the core loop starts to regulate, and falls at once.
 xbep1 bem    vhb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbep2 bem2   vsb bem VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbep3 ben    hlb bem2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbep2 ben    vsb bem VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xben1 ben    vhb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xben2 ben    vsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xben3 ben    hlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbenb benb   ben VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbenc benb   ben VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbrd  ben    bend VSS sky130_fd_pr__res_high_po w=0.35 l=1400                                   $ about 1.4 MOhm
