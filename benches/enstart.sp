@@ -30,7 +30,9 @@ ch52 hot52 0 2f
 .control
 set num_threads=1
 save load core_ok vdd vidd#branch
-tran 20n 300u 0 200n
+* The CORE_OK latch needs a short step. With 200 ns it hopped between its two
+* states once a step after the EN low pulse at tt, which 20 ns does not show.
+tran 20n 300u 0 20n
 
 * ------------------------------------------------------------------------------
 * Settling 60 us after each EN edge, highest VREF after each
