@@ -130,15 +130,16 @@ level of the VDD detector and the core amplifier's inputs have crossed. The
 VDD detector trips near 1.51 V at ss_cold, 1.40 V at tt and 1.31 V at
 ff_hot, about 110 mV below the 1.62 V minimum supply at ss_cold.
 
-The buffer is enabled (BUFEN) about 10 us after the VO and VDD detectors and
-a headroom detector, which waits until VDD is 0.17 V (-20 C) to 0.24 V
-(85 C) above VO, so that the core amplifier no longer drives VO at the supply.
-While BUFEN is low the buffer's output is held at VSS and VTAP is held at
-VSS, and VTAP is released about 5 us after BUFEN, so VREF rises through the
-VTAP filter. VREF stays below 1 mV until BUFEN and overshoots its settled
-value by at most [[SU_OVERSHOOT]] on the 10 us and 1 ms supply ramps and
-after EN at every corner (section 5). EN low holds the controller in reset,
-turns every bias off and pulls VREF to VSS.
+The buffer is enabled (BUFEN) about 10 us after the VO and VDD detectors.
+While BUFEN is low the buffer's output and VTAP are held at VSS, and VTAP is
+released about 5 us after BUFEN, so VREF rises through the VTAP filter. On a
+1 ms supply ramp at the fast nfet corners the VDD detector trips while the
+core amplifier still drives VO at the supply, and VREF follows the core's
+overshoot by 1.3% at ff_hot and 3.2% at fs (slowramp bench, commit 81b0632,
+extracted core), above the specification's 1% (design notes, note 37). At
+tt, ss_cold and sf it stays below 0.7%, and on the 10 us ramp and after EN
+below 0.1%. EN low holds the controller in reset, turns every bias off and
+pulls VREF to VSS.
 
 5 Electrical characteristics
 ============================
@@ -190,16 +191,40 @@ VREF is specified for 20 pF of MIM at the load, reached through the routing
 of the Kelvin pair, and a load current from 4 uA sunk to 10 uA sourced. An ADC
 reference input that draws up to 10 uA in steps of 100 ns is within that
 load. The table below gives the figures that the line-step, load, enstart and
-noise benches print at each corner ([[RUN51]]). The line steps move VDD from
+noise benches print at each corner (``signoff sim`` and ``make skew`` on
+commit 81b0632, extracted core, nominal die). The line steps move VDD from
 1.8 to 1.62 V, from 1.62 to 1.98 V and back to 1.62 V, each in 1 us, at every
-corner. Settling is to 0.1% of the final value. Noise is VREF at the load
-with member 1 forced.
+corner. Settling is to 0.1% of the final value. Noise is VREF at the load with
+each member forced in turn, and the table gives the worst member.
 
-[[TABLE51]]
+==================================  ==========  ==========  ==========  ==========  ==========
+Figure                              tt          ss_cold     ff_hot      sf          fs
+==================================  ==========  ==========  ==========  ==========  ==========
+Line step, largest (mV)             5.28        5.98        8.23        8.09        5.10
+Line step settling, longest (us)    10.7        12.3        9.1         9.7         8.2
+Line regulation (uV/V)              208         100         178         67          269
+Load regulation, sourcing (uV/uA)   4           6           7           4           3
+Load regulation, sinking (uV/uA)    5           10          22.5        5           10
+10 uA load step (mV)                30.6        28.7        32.5        28.6        33.3
+10 uA load step settling (us)       2.4         1.6         2.0         2.3         2.6
+Shutdown current (nA)               9.9         4.6         696         6.0         35.5
+Lowest rejection 1 to 10 MHz (dB)   30.9        31.7        26.9        30.6        30.9
+Noise 0.1 to 10 Hz (uV rms)         58.5        57.6        58.8        86.4        45.8
+Noise 10 Hz to 100 kHz (uV rms)     212         247         234         227         208
+Noise density at 10 Hz (uV/rtHz)    8.32        8.22        8.31        12.5        6.36
+Noise density at 1 kHz (uV/rtHz)    1.14        1.28        1.17        1.47        1.02
+==================================  ==========  ==========  ==========  ==========  ==========
+
+The shutdown current at ff_hot is junction and subthreshold leakage at
+85 C. The lowest rejection above 1 MHz lies near 1.1 MHz at every corner.
+Line steps stay above the project's own 5 mV design target (design notes,
+note 33).
 
 The output noise spectrum at tt with its largest contributors is shown
 below (noise bench, member 1). Below about 1 kHz it is the flicker of the
-core's pnp devices, and Q1 alone carries about 60% of the power at 1 Hz.
+core's pnp devices. Q1 alone carries 59 to 60% of the noise power at 1 Hz
+at the three sign-off corners (49% at fs and 70% at sf), the ring of
+Q2 units 18 to 22% and the core amplifier's input pair 17 to 21%.
 
 .. image:: plots/noise.png
 
@@ -310,11 +335,24 @@ netlist replaces the schematic in every bench.
 10 Open rows
 ============
 
-Two items stay on the pending list after the sign-off run of commit 7b73a3f.
-The trim routine's predicted composite curve differs from the trimmed sweeps
-by up to 0.37 mV at tt against the project's own 0.15 mV (predict_curve),
-because one set of curvature constants serves every corner (design notes,
-note 11). The trimmed rows are judged on the transistor sweeps and are met,
-and the predicted step at the triggers is met. The supply rejection run at LEVEL 0 and ss_cold reaches its
-operating point only by ngspice's transient fallback, although its figures
-are met (design notes, note 29).
+The rows below stay on the pending list after the sign-off run named in
+section 5, each with its best figure.
+
+==========================  ================  ==========================================
+Row                         Limit             Best figure and reason
+==========================  ================  ==========================================
+predict_curve (own)         0.15 mV           0.19 to 0.37 mV at tt; one set of curvature
+                                              constants serves every corner (note 11)
+startup_slow_overshoot      1%                1.3% at ff_hot, 3.2% at fs; VREF follows the
+                                              core loop's overshoot as it leaves
+                                              saturation on a slow ramp (note 37)
+line_step (own)             5 mV              5.3 mV at tt, 8.2 mV at ff_hot (note 33)
+psrr operating point (own)  no fallback       transient fallback at ss_cold, LEVEL 0, and
+                                              at sf (notes 29 and 37)
+==========================  ================  ==========================================
+
+The trimmed rows are judged on the transistor sweeps and are met, and the
+predicted step at the triggers is met. The psrr figures are met although the
+operating point of one LEVEL code is found by the transient fallback. The
+leaves other than the core are not drawn yet, and each has a pending row
+until its layout is included.

@@ -453,6 +453,12 @@ simulator. The VDD detector trips during a fast ramp at 1.10 V at tt and
 follow the bias, which is still starting. The glitch was not reproduced, so
 no circuit change was made for it.
 
+On the revision of note 37 the enstart bench at tt counted 12 rises after the
+2 us EN low pulse: CORE_OK changed state at every 200 ns step for about 4 us,
+with q near 0.7 V and set low. The same deck with a 20 ns step counted one
+rise after each EN edge, so the bench now runs at 20 ns, and it counts one
+rise at tt, ss_cold, ff_hot, sf and fs (commit 81b0632 with that step).
+
 27 Crossings of the ranges
 ==========================
 
@@ -697,14 +703,36 @@ While the buffer is disabled, vcn and both cascode sources are held at VSS.
 With vcn parked at VDD instead, the sources floated near 1.5 V, the input
 pair had to discharge them and cc before the output gate could move, and
 VREF overshot after BUFEN. Every bias capacitor of the buffer is now
-returned to the rail that its device's source sits on: cn (vcn, nfet
-cascodes) to VSS and the damping capacitor of note 35 (output gate, pfet
-output device) to VDD.
+returned to the rail that its device's source sits on: cn on vcn to VSS,
+because the nfet cascodes' sources follow the input, which is referred to
+VSS, and the damping capacitor of note 35 on the output gate to VDD, where
+the pfet output device's source sits.
 
 The table gives the line-step bench's largest VREF excursion for the three
-steps and its 0.1% settling time ([[RUN]]).
+steps, the longest of their 0.1% settling times and the line regulation
+from 1.62 to 1.98 V (``signoff sim`` and ``make skew`` on commit 81b0632,
+extracted core, nominal die).
 
-[[LINESTEP_TABLE]]
+==========  ==============  ==============  ==============  ==========  ============
+Corner      1.8 to 1.62 V   1.62 to 1.98 V  1.98 to 1.62 V  Settling    Regulation
+==========  ==============  ==============  ==============  ==========  ============
+tt          2.66 mV         5.25 mV         5.28 mV         10.7 us     208 uV/V
+ss_cold     3.21 mV         5.98 mV         5.63 mV         12.3 us     100 uV/V
+ff_hot      3.42 mV         8.23 mV         6.15 mV         9.1 us      178 uV/V
+sf          3.15 mV         5.34 mV         8.09 mV         9.7 us      67 uV/V
+fs          2.27 mV         5.10 mV         3.66 mV         8.2 us      269 uV/V
+==========  ==============  ==============  ==============  ==========  ============
+
+The excursions are about 30 times smaller than before, but the own row's
+design target of 5 mV is missed at every corner. With the nodes saved at
+ff_hot, the rising step gives a spike of about 7 mV during the 1 us edge,
+from the buffer, and a dip of about 5 mV that follows VO, because the core
+amplifier's VO moves by 8 mV and recovers in about 5 us. Three attempts on
+the linestep bench at ff_hot (on the buffer of 180 kOhm replica, 7.39 mV)
+gave 7.12 mV with 2 pF in the damping network, 7.36 mV with 2 pF and
+150 kOhm, and 7.54 mV with the same network added to the core amplifier's
+output gate. None was kept, and the row stays on the pending list. The
+replica change of note 37 raised the ff_hot figure from 7.39 to 8.23 mV.
 
 34 Output noise against the supply current
 ==========================================
@@ -751,7 +779,8 @@ resistance loads the output gate. Near that frequency the loop has no gain
 left against the supply, and a load step excites it.
 
 The variants below were run on the psrr and loop benches at tt (extracted
-core, the other blocks schematic). psrr_min_hf is the lowest VREF/VDD
+core, the other blocks schematic). The last row is the kept network with
+the replica of note 37 (commit 81b0632). psrr_min_hf is the lowest VREF/VDD
 rejection from 1 to 10 MHz.
 
 ==============================  =============  ==========  ===========
@@ -763,7 +792,7 @@ cc 6 pF                         18.1 dB
 1 pF output gate to VDD         25.1 dB        22.4 dB     53 deg
 0.5 pF output gate to VDD       20.8 dB        23.3 dB     61 deg
 600 kOhm and 1 pF to VDD        24.9 dB
-300 kOhm and 1 pF to VDD        [[PSRR_HF_TT]]        [[PSRR_1M_TT]]     [[PM_TT]]
+300 kOhm and 1 pF to VDD        30.9 dB        30.7 dB     66.1 deg
 ==============================  =============  ==========  ===========
 
 A larger series resistor or capacitor in the compensation moves the zero but
@@ -795,9 +824,32 @@ pull-up was lengthened in the same way.
 
 ``make skew`` runs the short benches and the trim at sf and fs on 8 seeds
 from scripts/skew.toml, which includes signoff/bgr.toml and adds the two
-corners. The table gives its run on this revision ([[SKEW_RUN]]).
+corners. The table gives its run on commit 81b0632 (extracted core, seeds 1
+to 8, the short benches on the nominal die).
 
-[[SKEW_TABLE]]
+==============================  ==================  ==================
+Figure                          sf                  fs
+==============================  ==================  ==================
+drift after trim                2.29 to 4.89 ppm/C  2.50 to 4.05 ppm/C
+SLOPE                           5 to 10             7 to 11
+step, worst                     0.27 mV             0.26 mV
+vref27                          1.1996 to 1.2005 V  1.1996 to 1.2005 V
+predict_curve, worst            0.49 mV             0.40 mV
+predict_step, worst             0.13 mV             0.16 mV
+psrr_1k, psrr_1m, worst LEVEL   68.0 dB, 30.5 dB    69.3 dB, 30.6 dB
+phase margin, worst loop        66.0 deg            63.2 deg
+startup_en, overshoot           0.0002%, 0.003%     0.0003%, 0.0001%
+slow-ramp overshoot             0.003%              3.18%
+line step, largest              8.09 mV             5.10 mV
+core_ok_rises                   1                   1
+==============================  ==================  ==================
+
+Drift, step, vref27 and the EN start-up are met at both corners with no
+saturated code, and no seed was refused. Four figures miss: the slow-ramp
+overshoot at fs (note 37), the line step (note 33), predict_curve as at the
+sign-off corners (note 11), and predict_step, the project's own 0.10 mV hold
+on the predicted step, at one of 16 triggers at each corner. The trimmed
+steps, which the step row judges, stay within 0.27 mV.
 
 37 Slow-ramp overshoot at the fast nfet corners
 ==============================================
@@ -813,41 +865,47 @@ into triode and its gate fell to about 0.59 V, the left input cascode then
 pulled nl to within 7 mV of the tail, and the pair current moved to the
 right, which held the output gate low. Above about 1.42 V the state is gone.
 
-A replica of 270 kOhm, which gives the load 0.09 V at the full pair current,
-lowered the overshoot to 2.6% at ff_hot and 3.3% at fs, and with a shorter
-input cascode diode (l 2 instead of 6 um) to 1.30% and 3.18%. A 360 kOhm
-replica gave 1.35% and 3.20%, and the same two changes in the core amplifier
-2.90% at fs. With both amplifiers' nodes saved at fs, what was left came
-from the core: while VDD is low the core amplifier drives VO at the supply
-(VO 60 to 90 mV below VDD), and when VO reaches its level near 1.3 V the loop
-needs about 20 us to leave saturation, so VO overshot to 1.272 V against
-1.234 V, and the buffer, enabled at 1.28 V, followed it.
+The table gives the attempts (slowramp bench, extracted core, nominal die).
 
-BUFEN now also waits for a headroom detector in bgr_startup, which is high
-once VDD exceeds VO by a PTAT drop of 0.17 V at -20 C to 0.24 V at 85 C. The
-drop is a bias current of the beta multiplier on a resistor of the same
-type, so it does not follow the process corner. While the core amplifier
-drives VO at the supply the detector stays low, and at the 1.62 V minimum
-supply it has 0.15 V in hand. With the detector gating BUFEN directly and the
-buffer unchanged, the 1 ms ramp overshot 0.013% at ff_hot and 0.064% at fs
-(``signoff sim``, extracted core). The replica and diode changes gave 0.007%
-and 0.058% with the detector and were not kept, since the buffer is no longer
-enabled in the range where its second state exists.
+==================================================  ===========  ===========
+Buffer and start-up                                 ff_hot       fs
+==================================================  ===========  ===========
+Replica 180 kOhm, diode l 6 um (note 33)            14.9%        11.8%
+Replica 270 kOhm                                    2.58%        3.27%
+Replica 270 kOhm, diode l 2 um                      1.30%        3.18%
+Replica 360 kOhm, diode l 2 um                      1.35%        3.20%
+Same two changes also in the core amplifier                      2.90%
+Replica 270 kOhm, diode l 2 um, headroom gate       0.007%       0.058%
+==================================================  ===========  ===========
 
-Gated directly, however, the detector broke the operating points: the
-insertion deck of the whole bench at tt fell back to a transient at two of
-its six points, and the fallback ended with BUFEN low. A DC sweep of VDD
-from 1.0 V, each point solved afresh, found several states between 1.385 and
-1.425 V (VO at 0.66, 1.11 or 1.27 to 1.33 V) and stopped there, with or
-without the detector, so the macro has no single state just above the VDD
-detector's level, and the new gate made BUFEN depend on which one the solver
-found. A lower-resistance reference (160 and 400 kOhm), low-VT or
-short-load variants, a pull-down of the detector output by the bias start-up
-or the VO detector, the buffer and core amplifier changes above, and a latch
-cleared by the VDD detector all still fell back. A latch that hok sets and
-only EN clears converged at every point, and VREF at 70 C matched the deck
-without the detector to 1 nV. It has one state wherever hok is high, which covers the
-whole supply range, and BUFEN still falls at once with the VDD or VO
-detector. After a supply dip that leaves EN high, BUFEN follows those two
-detectors alone. The figures at every corner and crossing are in notes 27
-and 36 and in the datasheet.
+A replica of 270 kOhm gives the load 0.09 V above triode at the full pair
+current, and the shorter diode lowers vcn, so yl can fall further before the
+left input cascode leaves saturation. With both nodes of the amplifiers saved
+at fs, what is left comes from the core: while VDD is low the core amplifier
+drives VO at the supply (VO 60 to 90 mV below VDD), and when VO reaches its
+level near 1.3 V the loop needs about 20 us to leave saturation, so VO
+overshoots to 1.272 V against 1.234 V, and the buffer, enabled at 1.28 V,
+follows it. The buffer is not the cause of that part.
+
+A headroom detector in bgr_startup, high once VDD exceeds VO by a PTAT drop
+of 0.17 V at -20 C to 0.24 V at 85 C, held BUFEN until the core amplifier had
+left saturation, and removed the overshoot (last row). It broke the operating
+points, however. The insertion deck of the whole bench at tt fell back to a
+transient at two of its six points, and the fallback ended with BUFEN low. A
+DC sweep of VDD from 1.0 V, each point solved afresh, found several states
+between 1.385 and 1.425 V (VO at 0.66, 1.11 or 1.27 to 1.33 V) and stopped
+there, with or without the detector, so the macro has no single state just
+above the VDD detector's level, and the gate made BUFEN depend on which one
+the solver found. A lower-resistance reference (160 and 400 kOhm), low-VT or
+short-load variants, pull-downs of the detector output by the bias start-up
+or the VO detector, the amplifier changes above and a latch cleared by the
+VDD detector all still fell back. A latch that the detector sets and only EN
+clears converged on the nominal die but fell back at one point of seeds 1
+and 2, and it was set at the start of the ramp, while VO was still low. Set only while the VDD detector was also high, it
+converged on the nominal die and fell back at one and two points of seeds 1
+and 2. The detector was withdrawn.
+
+The buffer keeps the 270 kOhm replica and the 2 um diode. The slow-ramp row
+stays open at the fast nfet corners with the figures of the datasheet, and
+removing the macro's several states near the VDD detector's level is the
+next step, which would also serve the psrr operating point of note 29.

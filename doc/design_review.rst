@@ -258,8 +258,13 @@ named in the table are described in section 3.
        trim, SLOPE at 14 and 15 of 15, because the untrimmed inflection
        moves 7 to 8 codes.
      - serious
-     - FS_FIX
-     - FS_RUNS
+     - Mended. At fs the core amplifier's disable pull-up leaked 2 nA into
+       its output gate at 85 C and the load cascodes left saturation, so its
+       offset rose from 0.01 to 0.28 mV over temperature. The pull-up is
+       0.5 um long and the load mirror W/L 2 (design note 36).
+     - ``make skew`` on commit 81b0632, 8 seeds: 2.50 to 4.05 ppm/C at fs
+       and 2.29 to 4.89 ppm/C at sf, SLOPE 7 to 11 and 5 to 10, vref27 and
+       step met.
    * - DR-25
      - A 1:8 core with Q1 of several units raises the output noise, because
        the kit's pnp flicker falls only as M^-0.3 with the unit count and
@@ -283,7 +288,8 @@ named in the table are described in section 3.
        the fs shift would scale to 11 or 12 codes, beyond the 4-bit code.
      - serious
      - The core keeps 24:1, and the fs mechanism is removed first (DR-24).
-     - FS_SPREAD
+     - ``make spread`` on commit 81b0632, 30 seeds at each of the five
+       process corners, no seed refused (design note 28).
    * - DR-28
      - Member readings taken one after another keep a flicker floor of about
        45 uV rms on their difference, whatever the averaging time, and 56 uV

@@ -41,12 +41,13 @@ xcsnk vbc  nb VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10
 * sink scales with the sink parameter for the buffer pull-down
 xosnk OUT  nb VSS VSS sky130_fd_pr__nfet_01v8 w={10*sink} l=2 nf=1 ad={2.9*sink} as={2.9*sink} pd={20*sink+0.58} ps={20*sink+0.58}
 
-* Load cascode gate. A replica cascode below 270 kOhm holds the loads 0.09 V
+* Load cascode gate. A replica cascode below 240 kOhm holds the loads 0.06 V
 * above triode when one side carries the whole 1 uA of the pair, as it does
 * while VREF is above its level. With 180 kOhm the left load went into triode
-* at VDD below about 1.42 V and the buffer held VREF at the supply. The
+* at VDD below about 1.42 V and the buffer held VREF at the supply, and
+* 270 kOhm cost 2 dB of rejection at 1 MHz at ff, 1.62 V and 85 C. The
 * resistor carries the replica and its copy, 1 uA.
-xrcb rbt cb VSS sky130_fd_pr__res_high_po w=0.35 l=297
+xrcb rbt cb VSS sky130_fd_pr__res_high_po w=0.35 l=264
 xcbd vbc vbc cb cb sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Input cascode gate, one diode above the tail. The diode runs at about

@@ -102,8 +102,8 @@ bgr_strings, which ip/gen_taps.py types out. The table below lists them.
 |-------------|----------|
 | bgr_core    | Drawn (layout/bgr_core.py). 7x7 pnp_05v5 array (Q1 centre, Q2 ring of 24, 24 dummies), R1A, R1B, R3 and the lifts in 2.85 um res_high_po, the PTAT section with its 32-leaf tree and the dummy path (bgr_ptat) |
 | bgr_strings | Member string on VO with its 32-leaf tree and select low-pass, 500 kOhm and 5 pF VTAP filter with its start-up clamp, level string on SENSE with its 128-leaf tree and the two threshold taps |
-| bgr_coreamp | Two-stage core amplifier, 32/8 nfet_01v8_lvt input pair (0.44 mV offset sigma), 3 pF compensation returned into an input cascode |
-| bgr_amp     | Two-stage Kelvin buffer, cascode Miller compensation |
+| bgr_coreamp | Two-stage core amplifier, 32/8 nfet_01v8_lvt input pair (0.44 mV offset sigma), 16/8 load mirror, 3 pF compensation returned into an input cascode |
+| bgr_amp     | Two-stage Kelvin buffer, nfet input cascodes, compensation returned into an input cascode, 300 kOhm and 1 pF from the output gate to VDD |
 | bgr_cmp     | Continuous-time comparator with about 4 mV (2 C) of hysteresis; 17 C and 52 C triggers |
 | bgr_startup | Bias generator, kick on VO, VDD and VO detectors, CORE_OK latch, buffer enable BUFEN about 10 us after both detectors |
 | bgr_ctrl    | Controller in rtl/bgr_ctrl.sv, placed and routed in sky130_fd_sc_hd by the stock OpenROAD flow (flow/bgr_ctrl, 52 x 52 um), its final netlist run in Icarus through ngspice d_cosim, behind kit buffer cells on every pin (ip/bgr_ctrl.spice) |
@@ -132,7 +132,10 @@ targets are listed below.
 | `make flow`        | Runs the controller through the stock OpenROAD flow into build/flow (about 1.5 minutes on 2 threads) |
 | `make test`        | Unit tests, the controller testbench, then `signoff run` on signoff/bgr_core.toml and signoff/bgr.toml; fails on SIGNOFF FAIL |
 | `make crossings`   | Short benches and trim at the four crossings of the ranges (outside CI) |
-| `make spread`      | Trim codes of 30 mismatch seeds at each corner (outside CI) |
+| `make skew`        | Short benches and trim of 8 seeds at the sf and fs corners (outside CI) |
+| `make spread`      | Trim codes of 30 mismatch seeds at each of the five process corners (outside CI) |
+| `make noise-trade` | Output noise against the core current and the core amplifier's pair area, on schematic copies (outside CI) |
+| `make times`       | Table of wall and CPU time per bench from the last sign-off run |
 | `make review-runs` | The design-review runs of doc/design_review.rst (outside CI) |
 | `make model-fits`  | Fits the real-number model at each corner with the model bench (outside CI) |
 | `make model-dies`  | Trim and full-range sweeps of 1000 model dies a corner, after a sign-off run (outside CI) |
