@@ -191,8 +191,9 @@ VREF is specified for 20 pF of MIM at the load, reached through the routing
 of the Kelvin pair, and a load current from 4 uA sunk to 10 uA sourced. An ADC
 reference input that draws up to 10 uA in steps of 100 ns is within that
 load. The table below gives the figures that the line-step, load, enstart and
-noise benches print at each corner (``signoff sim`` and ``make skew`` on
-commit 81b0632, extracted core, nominal die). The line steps move VDD from
+noise benches print at each corner (``signoff sim`` on commit fcfda6d,
+extracted core, nominal die). The noise rows come from commit 81b0632, whose
+buffer differs only in its cascode replica (270 instead of 240 kOhm). The line steps move VDD from
 1.8 to 1.62 V, from 1.62 to 1.98 V and back to 1.62 V, each in 1 us, at every
 corner. Settling is to 0.1% of the final value. Noise is VREF at the load with
 each member forced in turn, and the table gives the worst member.
@@ -200,15 +201,15 @@ each member forced in turn, and the table gives the worst member.
 ==================================  ==========  ==========  ==========  ==========  ==========
 Figure                              tt          ss_cold     ff_hot      sf          fs
 ==================================  ==========  ==========  ==========  ==========  ==========
-Line step, largest (mV)             5.28        5.98        8.23        8.09        5.10
-Line step settling, longest (us)    10.7        12.3        9.1         9.7         8.2
-Line regulation (uV/V)              208         100         178         67          269
-Load regulation, sourcing (uV/uA)   4           6           7           4           3
-Load regulation, sinking (uV/uA)    5           10          22.5        5           10
-10 uA load step (mV)                30.6        28.7        32.5        28.6        33.3
+Line step, largest (mV)             5.42        5.97        8.09        8.15        5.04
+Line step settling, longest (us)    10.7        12.3        9.0         9.7         8.2
+Line regulation (uV/V)              208         103         206         69          286
+Load regulation, sourcing (uV/uA)   3           6           5           4           3
+Load regulation, sinking (uV/uA)    7.5         12.5        20          5           10
+10 uA load step (mV)                30.8        28.9        32.6        28.8        33.6
 10 uA load step settling (us)       2.4         1.6         2.0         2.3         2.6
 Shutdown current (nA)               9.9         4.6         696         6.0         35.5
-Lowest rejection 1 to 10 MHz (dB)   30.9        31.7        26.9        30.6        30.9
+Lowest rejection 1 to 10 MHz (dB)   30.9        31.8        26.9        30.6        30.9
 Noise 0.1 to 10 Hz (uV rms)         58.5        57.6        58.8        86.4        45.8
 Noise 10 Hz to 100 kHz (uV rms)     212         247         234         227         208
 Noise density at 10 Hz (uV/rtHz)    8.32        8.22        8.31        12.5        6.36
@@ -346,13 +347,9 @@ predict_curve (own)         0.15 mV           0.19 to 0.37 mV at tt; one set of 
 startup_slow_overshoot      1%                1.3% at ff_hot, 3.2% at fs; VREF follows the
                                               core loop's overshoot as it leaves
                                               saturation on a slow ramp (note 37)
-line_step (own)             5 mV              5.3 mV at tt, 8.2 mV at ff_hot (note 33)
-psrr operating point (own)  no fallback       transient fallback at ss_cold, LEVEL 0, and
-                                              at sf (notes 29 and 37)
+line_step (own)             5 mV              5.4 mV at tt, 8.1 mV at ff_hot (note 33)
 ==========================  ================  ==========================================
 
 The trimmed rows are judged on the transistor sweeps and are met, and the
-predicted step at the triggers is met. The psrr figures are met although the
-operating point of one LEVEL code is found by the transient fallback. The
-leaves other than the core are not drawn yet, and each has a pending row
-until its layout is included.
+predicted step at the triggers is met. The leaves other than the core are
+not drawn yet, and each has a pending row until its layout is included.

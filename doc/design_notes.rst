@@ -462,37 +462,40 @@ rise at tt, ss_cold, ff_hot, sf and fs (commit 81b0632 with that step).
 27 Crossings of the ranges
 ==========================
 
-``make crossings`` (scripts/crossings.sh) runs psrr, loop, enstart, slowramp
-and trim at two seeds at the four crossings that the three corners do not
-cover: ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, ff at 1.98 V and
--20 C, and ss at 1.98 V and -20 C. The figures below come from its run on
-this revision (extracted core, the other blocks schematic, seeds 1 and 2).
+``make crossings`` (scripts/crossings.sh) runs psrr, loop, enstart, slowramp,
+linestep, load and trim at two seeds at the four crossings that the three
+corners do not cover: ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, ff at
+1.98 V and -20 C, and ss at 1.98 V and -20 C. The figures below come from
+its run on commit 81b0632 (extracted core, the other blocks schematic, seeds
+1 and 2). The psrr and slowramp rows marked with an asterisk were run again
+on commit fcfda6d, whose buffer replica is 240 instead of 270 kOhm, at every
+crossing but ss at 1.62 V and 85 C, where they come from 81b0632.
 
 ============================  ===========  ===========  ===========  ===========
 Figure                        ss 1.62 85   ff 1.62 85   ff 1.98 -20  ss 1.98 -20
 ============================  ===========  ===========  ===========  ===========
-psrr_1k_db, worst LEVEL       56.8         61.7         61.3         56.5
-psrr_1m_db, worst LEVEL       24.3         21.7         25.2         26.6
-pm_deg, worst loop            66.7         64.7         65.8         67.8
-enstart settle_err_pct        0.020        0.0003       0.0003       0.049
-enstart overshoot_pct         0.024        0.035        0.48         0.15
-slowramp settle_err_pct       0.030        0.016        0.020        0.037
-slowramp overshoot_pct        0.047        0.55         5.3          0.085
-trim drift_ppm                2.1 to 3.2   6.0 to 6.7   7.3          2.8 to 4.1
-trim step_mv, worst           0.12         0.16         0.15         0.13
-trim vref27_v                 1.1995 to    1.2001       1.1999 to    1.1997 to
-                              1.2001                    1.2001       1.2001
+psrr_1k_db, worst LEVEL (*)   64.8         64.5         72.9         69.4
+psrr_1m_db, worst LEVEL (*)   25.4         21.1         27.3         31.7
+psrr_min_hf_db (*)            26.4         22.0         27.6         31.3
+pm_deg, worst loop            66.2         58.4         56.5         67.5
+enstart settle_err_pct        0.059        0.0001       0            0.040
+enstart overshoot_pct         0.024        0            0.085        0.0079
+slowramp overshoot_pct (*)    0.019        1.16         7.29         1.36
+line_step_mv, largest         6.59         8.26         6.83         5.98
+trim drift_ppm                2.20 to 2.28 2.55 to 2.98 3.45 to 3.54 2.57 to 3.15
+trim step_mv, worst           0.17         0.24         0.23         0.15
+trim vref27_v                 1.1997 to    1.1998 to    1.1995 to    1.1994 to
+                              1.1998       1.2000       1.2003       1.2001
 ============================  ===========  ===========  ===========  ===========
 
-One miss was found. At ff, 1.98 V and -20 C the slow ramp overshoots 5.3%,
-because the VDD detector of note 6 trips at a lower supply at ff than at
-ss_cold, and on the faster 1.98 V ramp the 10 us BUFEN delay covers less of
-the core loop's settling. The ss_cold figure of the previous revision at
-1.98 V and -20 C (16.4%) is met now. The trim runs stop on no operating
-point at any crossing with ``rshunt=1e12`` (note 29); the singular matrix
-that the previous revision met at ff, 1.98 V and -20 C did not recur. The
-prediction rows miss their holds at every crossing (0.20 to 0.48 mV for the
-curve), as at the corners (note 11).
+The slow ramp misses at three crossings, worst at ff, 1.98 V and -20 C
+(7.29%), for the reason of note 37: the VDD detector trips lowest at ff, and
+on the faster 1.98 V ramp the core loop's overshoot as it leaves saturation
+reaches VREF. The line step misses the own 5 mV target at every crossing
+(note 33). psrr_1m at ff, 1.62 V and 85 C is 21.1 dB, 1.1 dB above the
+specification's limit and below the 25 dB design target, as is the ff_hot
+corner figure. Every trim operating point converged, and the prediction rows
+miss their holds as at the corners (note 11, 0.31 to 0.57 mV for the curve).
 
 28 SLOPE and STEP spread over 30 seeds
 ======================================
@@ -697,7 +700,7 @@ microseconds.
 The buffer was rebuilt as the core amplifier is: nfet input cascodes, whose
 gate vcn sits one diode above the tail and is held to VSS by 2 pF, so it
 follows the input and not the supply, and a load cascode gate vbc without a
-capacitor, taken from a replica below 180 kOhm that follows VDD. The
+capacitor, taken from a replica below 240 kOhm that follows VDD (note 37). The
 compensation returns into the source of the right input cascode (note 24).
 While the buffer is disabled, vcn and both cascode sources are held at VSS.
 With vcn parked at VDD instead, the sources floated near 1.5 V, the input
@@ -710,17 +713,17 @@ the pfet output device's source sits.
 
 The table gives the line-step bench's largest VREF excursion for the three
 steps, the longest of their 0.1% settling times and the line regulation
-from 1.62 to 1.98 V (``signoff sim`` and ``make skew`` on commit 81b0632,
-extracted core, nominal die).
+from 1.62 to 1.98 V (``signoff sim`` on commit fcfda6d, extracted core,
+nominal die).
 
 ==========  ==============  ==============  ==============  ==========  ============
 Corner      1.8 to 1.62 V   1.62 to 1.98 V  1.98 to 1.62 V  Settling    Regulation
 ==========  ==============  ==============  ==============  ==========  ============
-tt          2.66 mV         5.25 mV         5.28 mV         10.7 us     208 uV/V
-ss_cold     3.21 mV         5.98 mV         5.63 mV         12.3 us     100 uV/V
-ff_hot      3.42 mV         8.23 mV         6.15 mV         9.1 us      178 uV/V
-sf          3.15 mV         5.34 mV         8.09 mV         9.7 us      67 uV/V
-fs          2.27 mV         5.10 mV         3.66 mV         8.2 us      269 uV/V
+tt          2.70 mV         5.22 mV         5.42 mV         10.7 us     208 uV/V
+ss_cold     3.20 mV         5.97 mV         5.68 mV         12.3 us     103 uV/V
+ff_hot      3.34 mV         8.09 mV         6.42 mV         9.0 us      206 uV/V
+sf          3.15 mV         5.35 mV         8.15 mV         9.7 us      69 uV/V
+fs          2.10 mV         5.04 mV         3.88 mV         8.2 us      286 uV/V
 ==========  ==============  ==============  ==============  ==========  ============
 
 The excursions are about 30 times smaller than before, but the own row's
@@ -732,7 +735,7 @@ the linestep bench at ff_hot (on the buffer of 180 kOhm replica, 7.39 mV)
 gave 7.12 mV with 2 pF in the damping network, 7.36 mV with 2 pF and
 150 kOhm, and 7.54 mV with the same network added to the core amplifier's
 output gate. None was kept, and the row stays on the pending list. The
-replica change of note 37 raised the ff_hot figure from 7.39 to 8.23 mV.
+replica change of note 37 raised the ff_hot figure from 7.39 to 8.09 mV.
 
 34 Output noise against the supply current
 ==========================================
@@ -780,7 +783,7 @@ left against the supply, and a load step excites it.
 
 The variants below were run on the psrr and loop benches at tt (extracted
 core, the other blocks schematic). The last row is the kept network with
-the replica of note 37 (commit 81b0632). psrr_min_hf is the lowest VREF/VDD
+the replica of note 37 (commit fcfda6d). psrr_min_hf is the lowest VREF/VDD
 rejection from 1 to 10 MHz.
 
 ==============================  =============  ==========  ===========
@@ -792,7 +795,7 @@ cc 6 pF                         18.1 dB
 1 pF output gate to VDD         25.1 dB        22.4 dB     53 deg
 0.5 pF output gate to VDD       20.8 dB        23.3 dB     61 deg
 600 kOhm and 1 pF to VDD        24.9 dB
-300 kOhm and 1 pF to VDD        30.9 dB        30.7 dB     66.1 deg
+300 kOhm and 1 pF to VDD        30.9 dB        30.7 dB     66.0 deg
 ==============================  =============  ==========  ===========
 
 A larger series resistor or capacitor in the compensation moves the zero but
@@ -874,6 +877,7 @@ Replica 180 kOhm, diode l 6 um (note 33)            14.9%        11.8%
 Replica 270 kOhm                                    2.58%        3.27%
 Replica 270 kOhm, diode l 2 um                      1.30%        3.18%
 Replica 360 kOhm, diode l 2 um                      1.35%        3.20%
+Replica 240 kOhm, diode l 2 um (kept)               1.32%        3.19%
 Same two changes also in the core amplifier                      2.90%
 Replica 270 kOhm, diode l 2 um, headroom gate       0.007%       0.058%
 ==================================================  ===========  ===========
@@ -905,7 +909,48 @@ and 2, and it was set at the start of the ramp, while VO was still low. Set only
 converged on the nominal die and fell back at one and two points of seeds 1
 and 2. The detector was withdrawn.
 
-The buffer keeps the 270 kOhm replica and the 2 um diode. The slow-ramp row
+The crossing runs then showed that the 270 kOhm replica lowered the
+rejection at 1 MHz at ff, 1.62 V and 85 C to 19.5 dB, below the
+specification's 20 dB (18.98 dB with 180 kOhm, 21.1 dB with 240 kOhm, psrr
+bench, LEVEL 0 worst). A 6 um diode with 270 kOhm gave 16.4 dB there and
+2.54% on the ff_hot ramp, and 240 kOhm with the 2 um diode 1.32%. The buffer
+keeps the 240 kOhm replica and the 2 um diode. The slow-ramp row
 stays open at the fast nfet corners with the figures of the datasheet, and
 removing the macro's several states near the VDD detector's level is the
-next step, which would also serve the psrr operating point of note 29.
+next step.
+
+With the 240 kOhm replica the psrr and loop benches found every operating
+point without the transient fallback at tt, ss_cold, ff_hot, sf, fs and
+three crossings (commit fcfda6d), where the 180 kOhm buffer fell back at
+LEVEL 0 at ss_cold (note 29) and the 270 kOhm one at ss_cold and sf. Source
+stepping ramps VDD through the range below 1.42 V where the buffer held
+VREF at the supply, so the buffer's second state was the likely obstacle.
+The own pending row of the psrr operating point is removed.
+
+38 CI time
+==========
+
+The review's clean-clone run of ``.ci/run`` took 70 min 28 s on 8 cores,
+most of it in the trim bench (24 runs of about 8 min), because every point of
+a temperature sweep restarted with gmin stepping (note 3). The trimmed sweeps
+now start each point from the last one's solution, in segments of at most
+55 C that each begin from nodesets of one cold point, and the model bench's
+fit and comparison sweeps do the same. A point that does not converge warm
+falls back to gmin stepping.
+
+Two seeds at tt and ss_cold were run through the trim bench with both paths
+(``signoff sim``, extracted core, same circuit). The largest VREF difference
+over every point of every trimmed sweep is 1.13 uV (member 2, 80 C), the
+insertion readings are identical, and every code and the drift, step, vref27
+and predict figures agree. The hysteresis figures of the trip transients
+differ by up to 46 uV, because a 0.06 uV shift of the triangle's centre
+changes the transient's time-step grid. The trimmed sweeps took 9% less CPU
+over the four samples (-16.5% of the whole run at tt, +0.5% at ss_cold),
+because 5 to 11 of the 43 points still fall back and pay for their failed
+warm attempt at ss_cold.
+
+The table gives wall and CPU time per bench of the clean-clone run named in
+the datasheet (``make times``).
+
+[[TIMES]]
+

@@ -14,7 +14,7 @@ The main run and the full check are two commands, from the repository's root.
 
 | Command     | Action | Time |
 |-------------|--------|------|
-| `make`      | Builds the controller through the stock OpenROAD flow, draws the core and runs the whole macro at the typical corner | MAKE_TIME |
+| `make`      | Builds the controller through the stock OpenROAD flow, draws the core and runs the whole macro at the typical corner | about 6 min (6 min 19 s on a clean clone of commit fcfda6d, 8 cores) |
 | `make test` | Unit tests, the controller testbench and `signoff run` on both configurations in signoff/, as `.ci/run` does | TEST_TIME |
 
 The core's pnp array is 1:24, a departure from the 1:8 that the specification
