@@ -621,8 +621,8 @@ In the clean-clone sign-off run of commit 7b73a3f every trimmed sweep of the
 24 seeds converged, ss_cold seeds 3 and 8 included (3.0 and 2.6 ppm/C,
 0.19 and 0.20 mV worst step), and the drift, step and vref27 rows are met at
 every corner. The psrr bench's operating point at LEVEL 0 and ss_cold still
-converges only by the transient fallback, which stays on the pending list as
-an own row.
+converges only by the transient fallback, which stayed on the pending list
+as an own row until the buffer change of note 37.
 
 30 Real-number model fitted at each corner
 ==========================================
