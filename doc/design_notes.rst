@@ -500,28 +500,32 @@ miss their holds as at the corners (note 11, 0.31 to 0.57 mV for the curve).
 28 SLOPE and STEP spread over 30 seeds
 ======================================
 
-``make spread`` reads the insertion readings of 30 mismatch seeds at each
-corner and runs the trim routine on them (extracted core, the other blocks
-schematic, this revision). The table gives the range and the sigma of each
-code. No seed was refused at any corner.
+``make spread`` reads the insertion readings of 30 mismatch seeds at each of
+the five process corners and runs the trim routine on them (commit 81b0632,
+extracted core, the other blocks schematic). The table gives the range and
+the sigma of each code.
 
 =========  ===========  ===========  ===========  ===========  ============
 Corner     SLOPE        LEVEL        STEP0        STEP2        Refused
 =========  ===========  ===========  ===========  ===========  ============
-tt         5 to 10      56 to 78     2 to 5       2 to 5       0 of 30
-           (1.2)        (5.9)        (0.76)       (0.78)
-ss_cold    3 to 10      55 to 79     1 to 4       3 to 6       0 of 30
-           (1.6)        (6.1)        (0.77)       (0.82)
-ff_hot     7 to 11      53 to 75     3 to 6       0 to 4       0 of 30
-           (1.3)        (5.9)        (0.73)       (0.89)
+tt         5 to 10      55 to 77     2 to 4       2 to 5       0 of 30
+           (1.46)       (4.87)       (0.61)       (0.82)
+ss_cold    4 to 11      54 to 79     1 to 4       2 to 6       0 of 30
+           (1.64)       (5.26)       (0.68)       (0.90)
+ff_hot     5 to 10      56 to 78     3 to 5       1 to 4       0 of 30
+           (1.39)       (4.87)       (0.69)       (0.78)
+sf         4 to 10      57 to 81     2 to 4       2 to 5       0 of 30
+           (1.45)       (5.09)       (0.64)       (0.82)
+fs         5 to 11      55 to 76     2 to 5       2 to 5       0 of 30
+           (1.53)       (4.84)       (0.63)       (0.82)
 =========  ===========  ===========  ===========  ===========  ============
 
-With the wider resistors and the larger input pair but the 8:1 array, the
-same target refused 1 seed of 30 at tt and 3 at ff_hot (SLOPE sigma 3.1 codes
-at ss_cold). The previous revision's sign-off run refused 3 seeds of 8 at
-every corner. The predicted drift of these
-runs is 4.2 to 6.7 ppm/C. STEP2 reaches 0 at ff_hot, so that code has the
-least margin.
+No seed was refused and no code saturates at any corner. fs no longer shifts
+SLOPE (14 and 15 of 15 in the review runs, note 36). The predicted drift of
+these runs is 4.4 to 6.8 ppm/C. With the wider resistors and the larger input
+pair but the 8:1 array, the same target had refused 1 seed of 30 at tt and
+3 at ff_hot (SLOPE sigma 3.1 codes at ss_cold). STEP2 reaches 1 at ff_hot
+and STEP0 1 at ss_cold, so those codes have the least margin.
 
 29 Operating points that fell back to a transient
 =================================================
