@@ -132,7 +132,13 @@ ff_hot, about 110 mV below the 1.62 V minimum supply at ss_cold.
 
 The buffer is enabled (BUFEN) about 10 us after the VO and VDD detectors.
 While BUFEN is low the buffer's output and VTAP are held at VSS, and VTAP is
-released about 5 us after BUFEN, so VREF rises through the VTAP filter. On a
+released about 5 us after BUFEN. On the 10 us ramp (section 5, start-up
+plot) VREF stays below about 20 mV until BUFEN, then rises in two stages at
+tt and ff_hot, to about 0.17 V and 0.35 V as the buffer starts and then
+through the VTAP filter, and at tt it dips by about 0.15 V near 1.1 V on the
+way up. It is within 0.05% of its final value 60 us after the ramp at every
+corner, with no overshoot above 0.05%. On the 1 ms ramp VREF stays below
+about 20 mV until BUFEN. On a
 1 ms supply ramp at the fast nfet corners the VDD detector trips while the
 core amplifier still drives VO at the supply, and VREF follows the core's
 overshoot by 1.3% at ff_hot and 3.2% at fs (slowramp bench, commit 81b0632,
@@ -155,6 +161,11 @@ their count. "Schematic, extracted core" means that bgr_core is its extracted
 layout (capacitance only) and the other blocks are schematics with junction
 areas and estimated wire loads. The model rows compare the real-number model
 with that netlist.
+
+The generated table below is still that of the sign-off run of commit
+7b73a3f, because the report of the run of this revision was not kept. The
+README gives the worst figures of this revision's clean-clone run (commit
+999ff38), and section 5.1 and the design notes the runs outside CI.
 
 .. include:: characteristics.rst
 
@@ -342,12 +353,17 @@ section 5, each with its best figure.
 ==========================  ================  ==========================================
 Row                         Limit             Best figure and reason
 ==========================  ================  ==========================================
-predict_curve (own)         0.15 mV           0.19 to 0.37 mV at tt; one set of curvature
-                                              constants serves every corner (note 11)
-startup_slow_overshoot      1%                1.3% at ff_hot, 3.2% at fs; VREF follows the
+predict_curve (own)         0.15 mV           0.54 mV at tt, worst 0.57 mV at ss, 1.62 V,
+                                              85 C (0.49 mV at sf); one set of
+                                              curvature constants serves every corner,
+                                              not fitted again after notes 36 and 37
+                                              (note 11)
+predict_step (own)          0.10 mV           0.131 mV at tt (0.16 mV at fs), same cause
+startup_slow_overshoot      1%                1.32% at ff_hot, 3.2% at fs, 7.3% at ff,
+                                              1.98 V, -20 C; VREF follows the
                                               core loop's overshoot as it leaves
                                               saturation on a slow ramp (note 37)
-line_step (own)             5 mV              5.4 mV at tt, 8.1 mV at ff_hot (note 33)
+line_step (own)             5 mV              5.42 mV at tt, 8.09 mV at ff_hot (note 33)
 ==========================  ================  ==========================================
 
 The trimmed rows are judged on the transistor sweeps and are met, and the

@@ -953,8 +953,33 @@ over the four samples (-16.5% of the whole run at tt, +0.5% at ss_cold),
 because 5 to 11 of the 43 points still fall back and pay for their failed
 warm attempt at ss_cold.
 
-The table gives wall and CPU time per bench of the clean-clone run named in
-the datasheet (``make times``).
+The table gives wall and CPU time per bench of the spec group of a
+clean-clone run of ``.ci/run`` on commit ac93002, whose circuit and benches
+equal those of commit 999ff38 (``make times``, 2664 s for the spec group).
+That run was stopped during its faults group.
 
-[[TIMES]]
+========  ====  ========  ===============  ===============
+Bench     Runs  Wall (s)  Longest run (s)  ngspice CPU (s)
+========  ====  ========  ===============  ===============
+trim      24    9129      435              9074
+whole     9     4194      514              4176
+hunt      6     2203      414              2188
+model     3     1429      494              1416
+enstart   3     1406      487              not logged
+linestep  3     541       205              not logged
+ripple    1     478       478              not logged
+loop      3     270       116              not logged
+psrr      3     265       96               not logged
+slowramp  3     202       69               not logged
+ctrl      3     106       36               86
+logic     1     5         5                not logged
+resnoise  3     2         1                not logged
+flow      1     1         1                not logged
+========  ====  ========  ===============  ===============
+
+The run of commit 999ff38 took 58 min 9 s for the whole of ``.ci/run``
+(clean clone, empty HOME, 8 cores), against the design target of 40
+minutes, which is missed. The trim bench fell from about 11,700 to 9,100 s
+of ngspice CPU, the model bench from 1,950 to 1,400 s, and the enstart bench
+grew to about 1,400 s with its 20 ns step (note 26).
 

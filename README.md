@@ -15,7 +15,7 @@ The main run and the full check are two commands, from the repository's root.
 | Command     | Action | Time |
 |-------------|--------|------|
 | `make`      | Builds the controller through the stock OpenROAD flow, draws the core and runs the whole macro at the typical corner | about 6 min (6 min 19 s on a clean clone of commit fcfda6d, 8 cores) |
-| `make test` | Unit tests, the controller testbench and `signoff run` on both configurations in signoff/, as `.ci/run` does | TEST_TIME |
+| `make test` | Unit tests, the controller testbench and `signoff run` on both configurations in signoff/, as `.ci/run` does | about 58 min (58 min 9 s for `.ci/run` on a clean clone of commit 999ff38, 8 cores) |
 
 The core's pnp array is 1:24, a departure from the 1:8 that the specification
 names. Its 82 mV of delta VBE halves the core amplifier offset's share of the
@@ -37,61 +37,71 @@ SLOPE spread, and a 1:8 array would raise the noise and the SLOPE spread
 ## 1 Results
 
 The table gives the figures of `signoff run signoff/bgr.toml` as run by
-`.ci/run` in a clean clone of commit 7b73a3f (SIGNOFF OPEN, 59 minutes on 8
-cores for the whole of `.ci/run`). bgr_core is its extracted layout
-(capacitance only) wherever it appears; the other blocks are schematics with
-junction areas and estimated wire loads, and the routed controller's final
-netlist runs in Icarus through d_cosim. Mismatch rows cover 8 fixed seeds at
-each corner. The model rows compare the real-number model, fitted at the
-corner, with that netlist. signoff/bgr_core.toml (DRC, LVS, the core-alone
-row and the layout fault) gives SIGNOFF PASS. doc/datasheet.rst lists every
-row at every corner.
+`.ci/run` in a clean clone of commit 999ff38 with an empty HOME (spec group
+OPEN, 58 min 9 s on 8 cores for the whole of `.ci/run`). bgr_core is its
+extracted layout (capacitance only) wherever it appears; the other blocks
+are schematics with junction areas and estimated wire loads, and the routed
+controller's final netlist runs in Icarus through d_cosim. Mismatch rows
+cover 8 fixed seeds at each corner. The model rows compare the real-number
+model, fitted at the corner, with that netlist. signoff/bgr_core.toml (DRC,
+LVS, the core-alone row and the layout fault) gives SIGNOFF PASS.
+doc/datasheet.rst lists every row at every corner, and the figures at the
+sf and fs corners and at the crossings of the ranges, which CI does not run.
 
 | Row                    | Limit            | Worst figure                            | State   |
 |------------------------|------------------|-----------------------------------------|---------|
-| drift                  | 12 ppm/C         | 9.07 ppm/C (ff_hot); 5.49 tt, 5.25 ss_cold | met  |
+| drift                  | 12 ppm/C         | 5.69 ppm/C (tt); 4.32 ss_cold, 4.88 ff_hot | met  |
 | step                   | 0.4 mV           | 0.23 mV (ff_hot)                        | met     |
-| vref27                 | 1.198 to 1.202 V | 1.1994 to 1.2005 V                      | met     |
-| psrr_1k                | 45 dB            | 56.6 dB (ss_cold)                       | met     |
-| psrr_1m                | 20 dB            | 21.0 dB (ff_hot)                        | met     |
-| amp_pm                 | 50 degrees       | 57.6 degrees (ss_cold, core loop)       | met     |
+| vref27                 | 1.198 to 1.202 V | 1.1995 to 1.2005 V                      | met     |
+| psrr_1k                | 45 dB            | 67.3 dB (ss_cold)                       | met     |
+| psrr_1m                | 20 dB            | 26.6 dB (ff_hot)                        | met     |
+| amp_pm                 | 50 degrees       | 54.3 degrees (ff_hot, buffer)           | met     |
 | startup                | 0.1%             | 0.041% (tt)                             | met     |
-| startup_overshoot      | 1%               | 0.051% (tt)                             | met     |
-| startup_slow           | 0.1%             | 0.042% (ss_cold)                        | met     |
-| supply_current         | 60 uA            | 25.8 uA (tt)                            | met     |
+| startup_overshoot      | 1%               | 0.050% (tt)                             | met     |
+| startup_slow           | 0.1%             | 0.0020% (ff_hot)                        | met     |
+| supply_current         | 60 uA            | 26.3 uA (tt)                            | met     |
 | main_typical           | 1.198 to 1.202 V | 1.2004 V (tt)                           | met     |
 | main                   | 1                | 1 at every corner                       | met     |
-| model_agreement        | 0.3 mV           | 0.011 mV (ff_hot)                       | met     |
-| logic_bench            | 0 failures       | 0 on the RTL and the synthesised netlist | met    |
-| logic_reset            | 0 unknown outputs | 0 on the RTL and the synthesised netlist | met   |
+| model_agreement        | 0.3 mV           | 0.0093 mV (tt)                          | met     |
+| logic_bench            | 0 failures       | 0                                       | met     |
+| logic_reset            | 0 unknown outputs | 0                                      | met     |
 | flow_violations        | 0                | 0                                       | met     |
-| flow_slack             | 0 ns             | 0.115 ns (hold, fast corner)            | met     |
-| ripple                 | reported         | 8 uV (tt)                               | stretch |
-| drift_typical          | 6 ppm/C          | 5.5 ppm/C (tt seed 6)                   | stretch |
-| handover (own)         | 1 mV             | 0.73 mV (tt)                            | met     |
+| flow_slack             | 0 ns             | 0.116 ns (hold, fast corner)            | met     |
+| ripple                 | reported         | 4 uV (tt)                               | stretch |
+| drift_typical          | 6 ppm/C          | 5.7 ppm/C (tt seed 4)                   | stretch |
+| handover (own)         | 1 mV             | 0.85 mV (tt)                            | met     |
 | main_seeded (own)      | 1                | 1 on seeds 1 and 2 at every corner      | met     |
 | startup_hunt (own)     | 0 reversals      | 0 at 19 C and 54 C, every corner        | met     |
-| ctrl_sequence (own)    | 0 errors         | 0 in 120 edges, every corner            | met     |
-| predict_curve (own)    | 0.15 mV          | 0.37 mV (tt seed 5)                     | pending |
-| predict_step (own)     | 0.10 mV          | 0.064 mV (tt seed 2)                    | met     |
-| startup_slow_overshoot (own) | 1%         | 0.66% (ss_cold)                         | met     |
-| startup_en (own)       | 0.1%             | 0.018% (ss_cold)                        | met     |
-| startup_en_overshoot (own) | 1%           | 0.31% (ss_cold)                         | met     |
-| psrr_vref_op (own)     | 1.10 to 1.30 V   | 1.127 to 1.272 V                        | met     |
-| model_trip17 (own)     | 14 to 20 C       | 15.56 to 18.49 C                        | met     |
-| model_trip52 (own)     | 49 to 55 C       | 50.54 to 53.43 C                        | met     |
+| ctrl_sequence (own)    | 0 errors         | 0 at every corner                       | met     |
+| predict_curve (own)    | 0.15 mV          | 0.54 mV (tt seed 4)                     | pending |
+| predict_step (own)     | 0.10 mV          | 0.131 mV (tt seed 4)                    | pending |
+| startup_slow_overshoot (own) | 1%         | 1.32% (ff_hot); 0.10% ss_cold, 0.014% tt | pending |
+| startup_en (own)       | 0.1%             | 0.045% (ss_cold)                        | met     |
+| startup_en_overshoot (own) | 1%           | 0.037% (ss_cold)                        | met     |
+| psrr_vref_op (own)     | 1.10 to 1.30 V   | 1.128 to 1.272 V                        | met     |
+| model_trip17 (own)     | 14 to 20 C       | 15.46 to 18.56 C                        | met     |
+| model_trip52 (own)     | 49 to 55 C       | 50.46 to 53.43 C                        | met     |
+| line_step (own)        | 5 mV             | 8.09 mV (ff_hot); 5.42 tt, 5.97 ss_cold | pending |
+| psrr_min_hf (own)      | 20 dB            | 26.9 dB (ff_hot)                        | met     |
+| core_ok_once_* (own)   | exactly 1        | 1 in whole, hunt, enstart and slowramp, every corner | met |
+| res_noise (own)        | 0.97 to 1.03     | 1.00                                    | met     |
 
-The three planted faults of the configuration (core amplifier inputs
-exchanged, comparator threshold taps exchanged, debounce count one short)
-each turn their row from pass to fail, and the layout fault of the core does
-the same in signoff/bgr_core.toml. The forced handovers move VREF by the
-steady step between members at the corner temperature (0.49 mV at tt, 1.7 mV
-at ss_cold, 3.1 to 4.6 mV at ff_hot) and no more than 0.73 mV beyond it.
-predict_curve stays open (design note 11), and the psrr bench's operating
-point at LEVEL 0 and ss_cold still converges only by ngspice's transient
-fallback (design note 29, an own pending row). Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the pending list, signoff/pending.
+That run ended SIGNOFF FAIL, although its spec group was OPEN: of the three
+planted faults of the configuration (core amplifier inputs exchanged,
+comparator threshold taps exchanged, debounce count one short) two turned
+their rows from pass to fail, but on the copy with the threshold taps
+exchanged the model bench at ff_hot found no operating point without the
+transient fallback, so that fault could not be judged there. It is now an
+own pending row, and a full run with it has not been made. The layout fault
+of the core turns its row from pass to fail in signoff/bgr_core.toml. The forced handovers move VREF by the
+steady step between members at the corner temperature and no more than
+0.85 mV beyond it. Four rows stay open with their best figures after
+recorded attempts: predict_curve and predict_step (design note 11, one set
+of curvature constants for every corner, not fitted again after the
+amplifier changes of notes 36 and 37), the slow-ramp overshoot at ff_hot
+(note 37) and the line step (note 33). Only a run whose last line is SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list, signoff/pending.
 
 ## 2 Blocks
 
