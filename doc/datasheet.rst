@@ -169,7 +169,8 @@ README gives the worst figures of this revision's clean-clone run (commit
 
 .. include:: characteristics.rst
 
-The curves below come from the same run (scripts/plots.py). The first shows
+The curves below come from the spec group of the clean-clone run of commit
+ac93002, whose circuit and benches equal those of 999ff38 (scripts/plots.py). The first shows
 the three trimmed members and the composite that the controller follows, for
 seed 1 at each corner.
 
