@@ -160,7 +160,7 @@ seeds stopped, the figures printed by the seeds that finished are given with
 their count. "Schematic, extracted core" means that bgr_core is its extracted
 layout (capacitance only) and the other blocks are schematics with junction
 areas and estimated wire loads. The model rows compare the real-number model
-with that netlist.
+with that netlist. The amp_pm row is measured with no load current at VREF.
 
 The generated table below is still that of the sign-off run of commit
 7b73a3f, because the report of the run of this revision was not kept. The
@@ -200,14 +200,24 @@ target only at the trigger temperatures.
 --------------------------
 
 VREF is specified for 20 pF of MIM at the load, reached through the routing
-of the Kelvin pair, and a load current from 4 uA sunk to 10 uA sourced. An ADC
+of the Kelvin pair, and a load current of up to 10 uA sourced. An ADC
 reference input that draws up to 10 uA in steps of 100 ns is within that
-load. The table below gives the figures that the line-step, load, enstart and
+load. Current sunk into VREF is outside the specified range, because it
+lowers the output pole of the buffer's output stage and takes its phase
+margin at ff_hot below the specification's 50 degrees. The loop bench runs
+with no load current.
+
+The table below gives the figures that the line-step, load, enstart and
 noise benches print at each corner (``signoff sim`` on commit fcfda6d,
 extracted core, nominal die). The noise rows come from commit 81b0632, whose
-buffer differs only in its cascode replica (270 instead of 240 kOhm). The line steps move VDD from
-1.8 to 1.62 V, from 1.62 to 1.98 V and back to 1.62 V, each in 1 us, at every
-corner. Settling is to 0.1% of the final value. Noise is VREF at the load with
+buffer differs only in its cascode replica (270 instead of 240 kOhm). The
+line steps move VDD from 1.8 to 1.62 V, from 1.62 to 1.98 V and back to
+1.62 V, each in 1 us, at every corner. Settling is to 0.1% of the final
+value. Line regulation is taken under the line-step bench's conditions,
+member 1 with nominal codes (PTAT 16, LEVEL 64, member tap 12) and the
+1 TOhm simulator shunt at every node, which lowers it, so it is not the
+figure of a trimmed die in use (member 2 is active at ff_hot). The sinking
+row lies outside the specified load range. Noise is VREF at the load with
 each member forced in turn, and the table gives the worst member.
 
 ==================================  ==========  ==========  ==========  ==========  ==========
@@ -215,9 +225,9 @@ Figure                              tt          ss_cold     ff_hot      sf      
 ==================================  ==========  ==========  ==========  ==========  ==========
 Line step, largest (mV)             5.42        5.97        8.09        8.15        5.04
 Line step settling, longest (us)    10.7        12.3        9.0         9.7         8.2
-Line regulation (uV/V)              208         103         206         69          286
+Line regulation, member 1 (uV/V)    208         103         206         69          286
 Load regulation, sourcing (uV/uA)   3           6           5           4           3
-Load regulation, sinking (uV/uA)    7.5         12.5        20          5           10
+Sinking, unspecified (uV/uA)        7.5         12.5        20          5           10
 10 uA load step (mV)                30.8        28.9        32.6        28.8        33.6
 10 uA load step settling (us)       2.4         1.6         2.0         2.3         2.6
 Shutdown current (nA)               9.9         4.6         696         6.0         35.5

@@ -55,7 +55,7 @@ sf and fs corners and at the crossings of the ranges, which CI does not run.
 | vref27                 | 1.198 to 1.202 V | 1.1995 to 1.2005 V                      | met     |
 | psrr_1k                | 45 dB            | 67.3 dB (ss_cold)                       | met     |
 | psrr_1m                | 20 dB            | 26.6 dB (ff_hot)                        | met     |
-| amp_pm                 | 50 degrees       | 54.3 degrees (ff_hot, buffer)           | met     |
+| amp_pm                 | 50 degrees       | 54.3 degrees (ff_hot, buffer, no load current) | met |
 | startup                | 0.1%             | 0.041% (tt)                             | met     |
 | startup_overshoot      | 1%               | 0.050% (tt)                             | met     |
 | startup_slow           | 0.1%             | 0.0020% (ff_hot)                        | met     |
