@@ -32,7 +32,18 @@ def expected_member(temp):
     return 0 if temp < 17 else (1 if temp < 52 else 2)
 
 
-def deck(env, slope, level, step, forces=FORCES, stop=STOP, stem="whole"):
+def clock_source(vdd, first_fall):
+    """32 kHz clock source whose first falling edge comes at first_fall."""
+    if first_fall >= PERIOD / 2:
+        return "pulse(0 %g %g %g %g %g %g)" % (vdd, first_fall - PERIOD / 2, EDGE, EDGE,
+                                               PERIOD / 2 - EDGE, PERIOD)
+    return "pulse(%g 0 %g %g %g %g %g)" % (vdd, first_fall, EDGE, EDGE, PERIOD / 2 - EDGE, PERIOD)
+
+
+def deck(env, slope, level, step, forces=FORCES, stop=STOP, stem="whole",
+         first_fall=PERIOD, en_rise=None, probes=()):
+    """Deck of the whole macro. en_rise starts it on EN at full VDD instead of
+    on the ramp, and probes are saved after the standard columns."""
     vdd = env["vdd"]
     lines = bgrsim.preamble(env, "whole macro with controller", ["bgr_analog.spice", "bgr_top.spice"])
 
@@ -44,13 +55,18 @@ def deck(env, slope, level, step, forces=FORCES, stop=STOP, stem="whole"):
              + ["MEMBER1", "MEMBER0"])
     lines.append("xdut " + " ".join(ports) + " bgr_top")
 
-    lines += ["v_vdd VDD_S 0 pwl(0 0 %g %g)" % (RAMP, vdd),
+    ramp = "dc %g" % vdd if en_rise is not None else "pwl(0 0 %g %g)" % (RAMP, vdd)
+    lines += ["v_vdd VDD_S 0 %s" % ramp,
               "r_vdd VDD_S VDD 1"]
-    lines += bgrsim.static_pin("en", "EN", 1)
+    if en_rise is None:
+        lines += bgrsim.static_pin("en", "EN", 1)
+    else:
+        lines += ["v_en EN_S 0 pwl(0 0 %g 0 %g %g)" % (en_rise, en_rise + EDGE, vdd),
+                  "r_en EN_S EN_A 1k",
+                  "x_en EN_A 0 0 VDD VDD EN sky130_fd_sc_hd__buf_1"]
 
-    # clock through 1 kOhm and a kit buffer, first edge after the ramp
-    lines += ["v_clk CLK_S 0 pulse(0 %g %g %g %g %g %g)"
-              % (vdd, PERIOD / 2, EDGE, EDGE, PERIOD / 2 - EDGE, PERIOD),
+    # clock through 1 kOhm and a kit buffer
+    lines += ["v_clk CLK_S 0 %s" % clock_source(vdd, first_fall),
               "r_clk CLK_S CLK_A 1k",
               "x_clk CLK_A 0 0 VDD VDD CLK sky130_fd_sc_hd__clkbuf_1"]
 
@@ -85,7 +101,8 @@ def deck(env, slope, level, step, forces=FORCES, stop=STOP, stem="whole"):
               "tran 20n %g 0 100n" % stop,
               "let idd = -i(v_vdd)",
               "wrdata %s v(VREF) v(load) v(MEMBER1) v(MEMBER0) v(xdut.core_ok) idd "
-              "v(xdut.ptat4) v(xdut.ptat3) v(xdut.fb4) v(xdut.fb3)" % result,
+              "v(xdut.ptat4) v(xdut.ptat3) v(xdut.fb4) v(xdut.fb3)%s"
+              % (result, "".join(" v(%s)" % node for node in probes)),
               ".endc"]
     return lines, result
 
