@@ -5,7 +5,8 @@
 * 1.0 V with opposite drifts, so kick release does not depend on the core.
 * CORE_OK is set once VDD and VO are above their levels and SB has come within
 * about 10 mV of SA (ratioed input pair), then latched until EN falls or VDD
-* drops below its level.
+* drops below its level. It is passed on only once the reference delay after
+* BUFEN has run.
 
 .subckt bgr_startup VDD VSS EN VO SA SB CORE_OK IBAMP1 IBAMP2 IBCMP1 IBCMP2 BUFEN
 
@@ -180,16 +181,37 @@ xbd2p BUFEN  bendb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 
 xbd2n BUFEN  bendb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
+* Reference delay, about 40 us after BUFEN
+* ------------------------------------------------------------------------------
+* The comparator thresholds are fractions of VREF, which comes within 0.1% of
+* its final value only 23 to 29 us after BUFEN, so CORE_OK waits for this
+* delay before it releases the controller. The delay is res_high_po and MIM,
+* as the VTAP filter is, so it follows that filter's time constant over the
+* corners. BUFEN falling clears it at once.
+xrr1  BUFEN  rr1  VSS sky130_fd_pr__res_high_po w=0.35 l=1400                                  $ six in series, about 8.4 MOhm
+xrr2  rr1    rr2  VSS sky130_fd_pr__res_high_po w=0.35 l=1400
+xrr3  rr2    rr3  VSS sky130_fd_pr__res_high_po w=0.35 l=1400
+xrr4  rr3    rr4  VSS sky130_fd_pr__res_high_po w=0.35 l=1400
+xrr5  rr4    rr5  VSS sky130_fd_pr__res_high_po w=0.35 l=1400
+xrr6  rr5    rdy  VSS sky130_fd_pr__res_high_po w=0.35 l=1400
+xrcd  rdy    VSS sky130_fd_pr__cap_mim_m3_1 w=70.71 l=70.71                                     $ 10 pF
+xrdis rdy    bendb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast clear
+xrdp  rdyb   rdy  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdn  rdyb   rdy  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
 * CORE_OK output
 * ------------------------------------------------------------------------------
-* CORE_OK = NOR(qn, vsb)
+* CORE_OK = NOR(qn, vsb, rdyb)
 * The vsb pull-down is low threshold and wide, so CORE_OK stays low while VDD
 * is still below the thresholds of the logic.
 xo1p  qn  q   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xo1n  qn  q   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xo2p  om  vsb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xo3p  CORE_OK qn om VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xo4p  om2 rdyb om VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xo3p  CORE_OK qn om2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xo2n  CORE_OK qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xo3n  CORE_OK vsb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo4n  CORE_OK rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bgr_startup

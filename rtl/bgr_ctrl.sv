@@ -38,8 +38,9 @@ module bgr_ctrl (
 
     // The acquisition sample is taken on the falling edge, which leaves half
     // a period for a metastable flip-flop to resolve. Only samples taken
-    // after release count, because VREF and with it the thresholds are not up
-    // before core_ok.
+    // after release count. core_ok rises only after the reference delay that
+    // follows the buffer enable, once VREF and with it the comparator
+    // thresholds have settled.
     always_ff @(negedge clk or negedge arst_n)
         if (!arst_n) begin
             hot_acquire   <= 2'b00;

@@ -24,7 +24,7 @@ run() {
     local at=("$@")
     cp signoff/bgr.toml "$out/$name.toml"
     : > "$out/$name.log"
-    for bench in psrr loop enstart slowramp linestep load; do
+    for bench in psrr loop enstart slowramp linestep load phase phase_en; do
         signoff sim "$out/$name.toml" "$bench" --corner "$corner" "${at[@]}" >> "$out/$name.log" 2>&1 \
             || echo "$bench exited non-zero: a row missed or the run failed" >> "$out/$name.log"
     done

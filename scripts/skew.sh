@@ -13,7 +13,7 @@ mkdir -p "$out"
 run() {
     local corner=$1
     : > "$out/$corner.log"
-    signoff sim scripts/skew.toml psrr loop enstart slowramp linestep load --corner "$corner" -j 1 \
+    signoff sim scripts/skew.toml psrr loop enstart slowramp linestep load phase phase_en --corner "$corner" -j 1 \
         --out "$out/${corner}_short" >> "$out/$corner.log" 2>&1 \
         || echo "short benches exited non-zero: a row missed or the run failed" >> "$out/$corner.log"
     signoff sim scripts/skew.toml trim --corner "$corner" --samples 8 -j "$jobs" \
