@@ -68,7 +68,6 @@ def start(env, codes, stem, first_fall, en_rise=None):
     figure("settle_err_pct", settle)
     figure("overshoot_pct", overshoot)
     figure("core_ok_us", core_ok * 1e6)
-    return settle
 
 
 def main(argv):
@@ -83,13 +82,9 @@ def main(argv):
     falls = falls or first_falls(PHASE_COUNT if mode == "ramp" else EN_PHASES)
 
     codes = whole.trimmed_codes(env)
-    runs = []
+    en_rise = EN_RISE if mode == "en" else None
     for k, fall in enumerate(falls):
-        en_rise = EN_RISE if mode == "en" else None
-        runs.append((start(env, codes, "%s%d" % (mode, k), fall, en_rise), fall))
-    error, fall = max(runs)
-    figure("worst_err_pct", error)
-    figure("worst_fall_us", fall * 1e6)
+        start(env, codes, "%s%d" % (mode, k), fall, en_rise)
     return 0
 
 
