@@ -477,7 +477,8 @@ def run_offset(env, millivolts):
     whole_checks(env, table, slope, step, acquired + 1e-6)
 
 
-PROBE_STOP = 20e-6
+# CORE_OK follows the reference delay, up to about 80 us after the ramp starts
+PROBE_STOP = 100e-6
 PROBE_TRIES = 12
 SKEW_TOLERANCE = 2e-9
 

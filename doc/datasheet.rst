@@ -111,8 +111,11 @@ break-before-make: MEMBER never reads 3, it reads 0 for at most 0.9 ns during
 a change between members 1 and 2 (routed controller, slow-corner delays), and
 ptat_sel always selects 8 member + SLOPE for a member 0 to 2. While EN or CORE_OK is low the member follows the
 thermometer decode of the two comparators without a clock (00 is member 0,
-01 and 10 are member 1, 11 is member 2). After release the register loads the
-comparators at the first two rising edges that have a sample. Afterwards the
+01 and 10 are member 1, 11 is member 2). CORE_OK rises only after VREF, and
+with it the comparator thresholds, has settled (section 4.4), so every
+sample that the register loads is valid at any phase of CLK. After release
+the register loads the comparators at the first two rising edges that have a
+sample. Afterwards the
 comparators pass a two-stage synchroniser, the member changes after four
 equal samples (125 us), and the two samples after every change are ignored.
 FORCE passes two flip-flops and takes effect once two samples agree. A
@@ -136,10 +139,18 @@ released about 5 us after BUFEN. On the 10 us ramp (section 5, start-up
 plot) VREF stays below about 20 mV until BUFEN, then rises in two stages at
 tt and ff_hot, to about 0.17 V and 0.35 V as the buffer starts and then
 through the VTAP filter, and at tt it dips by about 0.15 V near 1.1 V on the
-way up. It is within 0.05% of its final value 60 us after the ramp at every
-corner, with no overshoot above 0.05%. On the 1 ms ramp VREF stays below
-about 20 mV until BUFEN. On a
-1 ms supply ramp at the fast nfet corners the VDD detector trips while the
+way up. The latched CORE_OK reaches the controller only after a reference
+delay of 8.4 MOhm and 10 pF that starts at BUFEN and is cleared when BUFEN
+falls. VREF comes within 0.1% of its final value 23 to 29 us after BUFEN,
+and CORE_OK follows 38 us after BUFEN at ff_hot, 45 us at tt and 53 us at
+ss_cold, which is 54, 65 and 77 us after the start of the 10 us ramp. Until
+then the member follows the comparators directly. With the first falling
+edge of CLK at eight phases of one period, VREF is within 0.0005% of its
+final value 60 us after the ramp at tt, ss_cold and ff_hot, and within
+0.042% 60 us after EN rises at full VDD (four phases, ss_cold worst), with
+no overshoot above 0.0001% (phase and phase_en benches, ``signoff sim`` on
+commit 0d210a0, extracted core, nominal die). On the 1 ms ramp VREF stays
+below about 20 mV until BUFEN. On a 1 ms supply ramp at the fast nfet corners the VDD detector trips while the
 core amplifier still drives VO at the supply, and VREF follows the core's
 overshoot by 1.3% at ff_hot and 3.2% at fs (slowramp bench, commit 81b0632,
 extracted core), above the specification's 1% (design notes, note 37). At

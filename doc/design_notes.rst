@@ -983,3 +983,47 @@ minutes, which is missed. The trim bench fell from about 11,700 to 9,100 s
 of ngspice CPU, the model bench from 1,950 to 1,400 s, and the enstart bench
 grew to about 1,400 s with its 20 ns step (note 26).
 
+
+39 Comparator samples ahead of VREF
+===================================
+
+CORE_OK released the controller about 10 us after the start of the ramp,
+but the buffer starts only at BUFEN, 6 to 9 us later, and VREF, from which
+the comparator thresholds are taken, came within 0.1% of its final value
+only 23 to 29 us after BUFEN. A falling clock edge in that window sampled
+both comparators cold, and the register loaded member 0 at the next rising
+edge over the member that the direct decode had already selected, and kept
+it for a clock period. The whole bench missed it, because its first falling
+edge came just after the comparators turned hot at ff_hot.
+
+The phase bench puts the first falling edge at eight phases of one period
+after the 10 us ramp, and phase_en at four after EN rises at full VDD, on
+the trimmed nominal die with its controller. Before the fix (commit 567c992,
+``signoff sim``, extracted core) four of the eight ramp phases at ff_hot
+read 0.12 to 0.384% at 70 us and two of the four EN phases 0.384%, where
+member 0 or 1 stood in for member 2 or had only just left. At tt four ramp
+phases and two EN phases still held member 0 over member 1 at 70 us (up to
+0.045%). The same ff_hot case with VDD fed through the
+package of the ripple bench read the same 0.384%, at 5.4 times the CPU time,
+so the benches keep the 1 Ohm supply of the whole bench.
+
+CORE_OK now reaches the controller only after an RC delay that starts at
+BUFEN, 8.4 MOhm of res_high_po into 10 pF of MIM, and BUFEN falling clears it
+at once. Until then the direct decode drives the trees, as before, so the
+first sample that the register loads already agrees with it. A first cut of
+5.6 MOhm released CORE_OK 25 us after BUFEN at ff_hot, only 1.7 us after
+VREF had come within 0.1%, because VREF's settling there is set by the
+buffer's start more than by the passives, which are fast at that corner.
+The table gives the kept delay with the first falling edge at 25 us (phase
+bench, commit 0d210a0, extracted core).
+
+==============================  ===========  ===========  ===========
+Event after the ramp's start    tt           ss_cold      ff_hot
+==============================  ===========  ===========  ===========
+BUFEN (us)                      19.5         23.9         16.6
+VREF within 0.1% (us)           46.6         52.8         40.0
+CORE_OK (us)                    64.8         77.4         54.4
+==============================  ===========  ===========  ===========
+
+With the fix every ramp and EN phase gives the right member at 70 us at tt,
+ss_cold and ff_hot. The errors are recorded in the datasheet (section 4.4).

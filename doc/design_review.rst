@@ -87,8 +87,8 @@ named in the table are described in section 3.
        comparators. The buffer, and with it VREF and the thresholds, starts
        about 10 us after the VDD and VO detectors.
      - controller testbench (every bit order). whole bench, member_ok.
-       Clock-skew runs (section 3.3, ff_hot, extracted core, this
-       revision): member 2 acquired and member_ok 1 with the first edge
+       Clock-skew runs (section 3.3, ff_hot, extracted core, commit
+       5cf597d): member 2 acquired and member_ok 1 with the first edge
        -49.9, 44.1, 50.0 and 99.9 ns from CORE_OK, VREF settled at 70 us.
    * - DR-8
      - FORCE sampled without a synchroniser shows a third member when both
@@ -307,6 +307,12 @@ named in the table are described in section 3.
      - Withdrawn with the return to 1:8. Any later change of Q1's unit count
        moves the threshold taps with it.
      - trim bench, trip temperatures.
+   * - DR-30
+     - A clock edge between CORE_OK and the rise of VREF samples both
+       comparators cold and loads member 0 (0.38% at 70 us, ff_hot).
+     - serious
+     - CORE_OK waits for an RC delay after BUFEN that outlasts VREF's settling.
+     - phase and phase_en benches, startup_phase rows.
 
 2 Cases from the second reading
 ===============================
@@ -364,7 +370,9 @@ Every run is the nominal die, without mismatch. The run folders are under
 build/dev/runs. The offset and direct-leaf runs of sections 3.1 and 3.2 were
 made on the previous revision of the core (1:8 pnp array, 0.69 um resistors,
 16/4 core amplifier input pair) and were not repeated on this one. The
-clock-edge runs of section 3.3 were repeated on this revision.
+clock-edge runs of section 3.3 were repeated on the revision of commit
+5cf597d, before CORE_OK waited for the reference delay of DR-30, and were
+not repeated after it.
 
 3.1 Core amplifier offset
 -------------------------
@@ -524,7 +532,7 @@ time after CORE_OK, each step a 20 us run that repeats the start of the full
 one. Every time point after CORE_OK is checked for MEMBER, ptat_sel and
 fb_sel. The table below gives the figures of the four runs at ff_hot
 (benches review_skew_early, review_skew_0, review_skew_50 and
-review_skew_100, extracted core, this revision), started with
+review_skew_100, extracted core, commit 5cf597d), started with
 ``python3 scripts/review_runs.py --parallel 4 --runs review_skew_0:ff_hot
 review_skew_50:ff_hot review_skew_100:ff_hot review_skew_early:ff_hot``.
 review_skew_early puts the edge 50 ns before CORE_OK.
@@ -591,7 +599,8 @@ CORE_OK in the search runs.
 
 The first runs of this section, on the revision before the acquisition and
 start-up changes below, found one design failure and two faults of the whole
-bench. The clock-edge runs of section 3.3 were repeated on this revision.
+bench. The clock-edge runs of section 3.3 were repeated on the revision of
+commit 5cf597d.
 
 Stale member during acquisition (DR-7). CORE_OK rose during the VDD ramp
 (7.82 us at ff_hot, 9.34 us at tt), before VREF and the comparator

@@ -115,7 +115,7 @@ bgr_strings, which ip/gen_taps.py types out. The table below lists them.
 | bgr_coreamp | Two-stage core amplifier, 32/8 nfet_01v8_lvt input pair (0.44 mV offset sigma), 16/8 load mirror, 3 pF compensation returned into an input cascode |
 | bgr_amp     | Two-stage Kelvin buffer, nfet input cascodes, compensation returned into an input cascode, 300 kOhm and 1 pF from the output gate to VDD |
 | bgr_cmp     | Continuous-time comparator with about 4 mV (2 C) of hysteresis; 17 C and 52 C triggers |
-| bgr_startup | Bias generator, kick on VO, VDD and VO detectors, CORE_OK latch, buffer enable BUFEN about 10 us after both detectors |
+| bgr_startup | Bias generator, kick on VO, VDD and VO detectors, CORE_OK latch, buffer enable BUFEN about 10 us after both detectors, reference delay from BUFEN to CORE_OK |
 | bgr_ctrl    | Controller in rtl/bgr_ctrl.sv, placed and routed in sky130_fd_sc_hd by the stock OpenROAD flow (flow/bgr_ctrl, 52 x 52 um), its final netlist run in Icarus through ngspice d_cosim, behind kit buffer cells on every pin (ip/bgr_ctrl.spice) |
 | bgr_analog  | Every analog block, select buses as ports (parent) |
 | bgr_top     | bgr_analog and the controller (parent) |
