@@ -1027,3 +1027,10 @@ CORE_OK (us)                    64.8         77.4         54.4
 
 With the fix every ramp and EN phase gives the right member at 70 us at tt,
 ss_cold and ff_hot. The errors are recorded in the datasheet (section 4.4).
+The whole, hunt, enstart and slowramp benches still meet their rows at the
+three corners, with CORE_OK rising once. The 1 ms ramp at ss_cold now
+overshoots 0.41% instead of 0.10% (slowramp bench, commits 0d210a0 and
+567c992). With VO, BUFEN and VTAP saved, both runs show the same ringing of
+VREF as the buffer starts near 1.53 V while VO still stands 40 mV high
+(note 37), and BUFEN rose 0.7 us earlier in the later run, so its peak fell
+on a higher swing. At ff_hot the overshoot is 1.32% in both.
