@@ -1034,3 +1034,30 @@ overshoots 0.41% instead of 0.10% (slowramp bench, commits 0d210a0 and
 VREF as the buffer starts near 1.53 V while VO still stands 40 mV high
 (note 37), and BUFEN rose 0.7 us earlier in the later run, so its peak fell
 on a higher swing. At ff_hot the overshoot is 1.32% in both.
+
+The skew corners and the crossings were run with ``make skew`` and
+``make crossings`` on commit 2c0208d, which adds both phase benches to their
+short benches. The table gives the worst phase of each bench, and the
+slow-ramp overshoot of the same runs.
+
+==================  ==============  ==============  ================
+Corner              phase (%)       phase_en (%)    slowramp (%)
+==================  ==============  ==============  ================
+sf                  0.00007         0.0050          0.0032
+fs                  0.00026         0.012           3.19
+ss, 1.62 V, 85 C    0.0070          0.459           0.017
+ff, 1.62 V, 85 C    0.000003        0.00005         1.16
+ff, 1.98 V, -20 C   0.0000001       0.0000001       7.29
+ss, 1.98 V, -20 C   0.00006         0.039           1.23
+==================  ==============  ==============  ================
+
+The start after EN misses 0.1% at ss, 1.62 V and 85 C, with the right
+member at every phase. There the comparators turn hot only once VREF passes
+about 91% of its final value, 44 to 47 us after EN, and the member change
+from 0 to 2 that the direct decode makes then needs about 10 us of VO
+slewing by the core amplifier (21 mV), so VREF comes within 0.1% 65 us after
+EN. The same runs on commit 567c992, before the reference delay, read 0.44
+to 1.39%. The enstart bench, whose member is fixed, reads 0.059% there. The
+miss is recorded here and is not mended. At the crossings the trimmed drift
+of the two seeds is 2.21 to 3.51 ppm/C and the worst step 0.24 mV, and the
+line step of 5.5 to 8.1 mV misses the own 5 mV target as in note 33.
