@@ -149,7 +149,10 @@ edge of CLK at eight phases of one period, VREF is within 0.0005% of its
 final value 60 us after the ramp at tt, ss_cold and ff_hot, and within
 0.042% 60 us after EN rises at full VDD (four phases, ss_cold worst), with
 no overshoot above 0.0001% (phase and phase_en benches, ``signoff sim`` on
-commit 0d210a0, extracted core, nominal die). On the 1 ms ramp VREF stays
+commit 0d210a0, extracted core, nominal die). At the crossing of ss, 1.62 V
+and 85 C the start after EN misses, with 0.46% at 60 us, because the member
+change to member 2 as VREF rises needs about 10 us of VO slewing (design
+notes, note 39). On the 1 ms ramp VREF stays
 below about 20 mV until BUFEN. On a 1 ms supply ramp at the fast nfet corners the VDD detector trips while the
 core amplifier still drives VO at the supply, and VREF follows the core's
 overshoot by 1.3% at ff_hot and 3.2% at fs (slowramp bench, commit 81b0632,
