@@ -181,13 +181,13 @@ xbd2p BUFEN  bendb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 
 xbd2n BUFEN  bendb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* Reference delay, about 40 us after BUFEN
+* Reference delay, 38 to 53 us after BUFEN
 * ------------------------------------------------------------------------------
 * The comparator thresholds are fractions of VREF, which comes within 0.1% of
 * its final value only 23 to 29 us after BUFEN, so CORE_OK waits for this
-* delay before it releases the controller. The delay is res_high_po and MIM,
-* as the VTAP filter is, so it follows that filter's time constant over the
-* corners. BUFEN falling clears it at once.
+* delay before it releases the controller. At ff_hot the passives are fast
+* but VREF is not, so the delay is sized for 1.6 times VREF's settling there.
+* BUFEN falling clears it at once.
 xrr1  BUFEN  rr1  VSS sky130_fd_pr__res_high_po w=0.35 l=1400                                  $ six in series, about 8.4 MOhm
 xrr2  rr1    rr2  VSS sky130_fd_pr__res_high_po w=0.35 l=1400
 xrr3  rr2    rr3  VSS sky130_fd_pr__res_high_po w=0.35 l=1400
