@@ -1060,4 +1060,8 @@ EN. The same runs on commit 567c992, before the reference delay, read 0.44
 to 1.39%. The enstart bench, whose member is fixed, reads 0.059% there. The
 miss is recorded here and is not mended. At the crossings the trimmed drift
 of the two seeds is 2.21 to 3.51 ppm/C and the worst step 0.24 mV, and the
-line step of 5.5 to 8.1 mV misses the own 5 mV target as in note 33.
+line step of 5.5 to 8.1 mV misses the own 5 mV target as in note 33. The
+skew trim of eight seeds gives 2.30 to 4.91 ppm/C at sf and 2.51 to
+4.11 ppm/C at fs, with worst steps of 0.27 and 0.26 mV, and the prediction
+rows miss as before (0.49 and 0.39 mV for the curve, 0.13 and 0.16 mV for
+the step).
