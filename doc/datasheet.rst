@@ -176,16 +176,14 @@ layout (capacitance only) and the other blocks are schematics with junction
 areas and estimated wire loads. The model rows compare the real-number model
 with that netlist. The amp_pm row is measured with no load current at VREF.
 
-The generated table below is still that of the sign-off run of commit
-7b73a3f, because the report of the run of this revision was not kept. The
-README gives the worst figures of this revision's clean-clone run (commit
-999ff38), and section 5.1 and the design notes the runs outside CI.
+The generated table below comes from the clean-clone run of commit dcf1bac
+(spec group OPEN). That run ended SIGNOFF FAIL only on a pending row of the
+faults group that no longer matched a failure, which has since been removed.
 
 .. include:: characteristics.rst
 
 The curves below come from the spec group of the clean-clone run of commit
-ac93002, whose circuit and benches equal those of 999ff38 (scripts/plots.py). The first shows
-the three trimmed members and the composite that the controller follows, for
+dcf1bac (scripts/plots.py). The first shows the three trimmed members and the composite that the controller follows, for
 seed 1 at each corner.
 
 .. image:: plots/vref_temperature.png

@@ -1065,3 +1065,15 @@ skew trim of eight seeds gives 2.30 to 4.91 ppm/C at sf and 2.51 to
 4.11 ppm/C at fs, with worst steps of 0.27 and 0.26 mV, and the prediction
 rows miss as before (0.49 and 0.39 mV for the curve, 0.13 and 0.16 mV for
 the step).
+
+The clean-clone run of commit dcf1bac found one operating point of the psrr
+bench at ss_cold only by ngspice's transient fallback, where commit e30d21a
+converged by gmin and source stepping (``signoff sim``, both reproduced).
+The reference delay adds no loop, but its resistor loads BUFEN while source
+stepping passes the macro's several states near the VDD detector's level
+(note 37). Driving the delay from an inverter of its own on bendb, so that
+BUFEN carries no new load, converged that point without the fallback in one
+``signoff sim`` run at ss_cold. It was not taken in, because the rest of the
+sign-off was not run again on it. The same run judged the planted fault
+with the threshold taps exchanged at ff_hot, whose model seed deck had
+fallen back before, so the pending row for that fault was removed.

@@ -15,7 +15,7 @@ The main run and the full check are two commands, from the repository's root.
 | Command     | Action | Time |
 |-------------|--------|------|
 | `make`      | Builds the controller through the stock OpenROAD flow, draws the core and runs the whole macro at the typical corner | about 6 min (6 min 19 s on a clean clone of commit fcfda6d, 8 cores) |
-| `make test` | Unit tests, the controller testbench and `signoff run` on both configurations in signoff/, as `.ci/run` does | about 58 min (58 min 9 s for `.ci/run` on a clean clone of commit 999ff38, 8 cores) |
+| `make test` | Unit tests, the controller testbench and `signoff run` on both configurations in signoff/, as `.ci/run` does | about 90 min (92 min 37 s for `.ci/run` on a clean clone of commit dcf1bac, 8 cores, partly shared with a trim run) |
 
 The core's pnp array is 1:24, a departure from the 1:8 that the specification
 names. Its 82 mV of delta VBE halves the core amplifier offset's share of the
@@ -37,16 +37,18 @@ SLOPE spread, and a 1:8 array would raise the noise and the SLOPE spread
 ## 1 Results
 
 The table gives the figures of `signoff run signoff/bgr.toml` as run by
-`.ci/run` in a clean clone of commit 999ff38 with an empty HOME (spec group
-OPEN, 58 min 9 s on 8 cores for the whole of `.ci/run`). bgr_core is its
+`.ci/run` in a clean clone of commit dcf1bac with an empty HOME (spec group
+OPEN, 92 min 37 s on 8 cores for the whole of `.ci/run`, of which about 45
+minutes shared the cores with a trim run outside CI). bgr_core is its
 extracted layout (capacitance only) wherever it appears; the other blocks
 are schematics with junction areas and estimated wire loads, and the routed
 controller's final netlist runs in Icarus through d_cosim. Mismatch rows
 cover 8 fixed seeds at each corner. The model rows compare the real-number
 model, fitted at the corner, with that netlist. signoff/bgr_core.toml (DRC,
 LVS, the core-alone row and the layout fault) gives SIGNOFF PASS.
-doc/datasheet.rst lists every row at every corner, and the figures at the
-sf and fs corners and at the crossings of the ranges, which CI does not run.
+doc/datasheet.rst lists every row at every corner, and the design notes give
+the figures at the sf and fs corners and at the crossings of the ranges,
+which CI does not run.
 
 | Row                    | Limit            | Worst figure                            | State   |
 |------------------------|------------------|-----------------------------------------|---------|
@@ -56,8 +58,8 @@ sf and fs corners and at the crossings of the ranges, which CI does not run.
 | psrr_1k                | 45 dB            | 67.3 dB (ss_cold)                       | met     |
 | psrr_1m                | 20 dB            | 26.6 dB (ff_hot)                        | met     |
 | amp_pm                 | 50 degrees       | 54.3 degrees (ff_hot, buffer, no load current) | met |
-| startup                | 0.1%             | 0.041% (tt)                             | met     |
-| startup_overshoot      | 1%               | 0.050% (tt)                             | met     |
+| startup                | 0.1%             | 0.00046% (ss_cold)                      | met     |
+| startup_overshoot      | 1%               | 0.0000013% (ff_hot)                     | met     |
 | startup_slow           | 0.1%             | 0.0020% (ff_hot)                        | met     |
 | supply_current         | 60 uA            | 26.3 uA (tt)                            | met     |
 | main_typical           | 1.198 to 1.202 V | 1.2004 V (tt)                           | met     |
@@ -67,7 +69,7 @@ sf and fs corners and at the crossings of the ranges, which CI does not run.
 | logic_reset            | 0 unknown outputs | 0                                      | met     |
 | flow_violations        | 0                | 0                                       | met     |
 | flow_slack             | 0 ns             | 0.116 ns (hold, fast corner)            | met     |
-| ripple                 | reported         | 4 uV (tt)                               | stretch |
+| ripple                 | reported         | 5 uV (tt)                               | stretch |
 | drift_typical          | 6 ppm/C          | 5.7 ppm/C (tt seed 4)                   | stretch |
 | handover (own)         | 1 mV             | 0.85 mV (tt)                            | met     |
 | main_seeded (own)      | 1                | 1 on seeds 1 and 2 at every corner      | met     |
@@ -75,10 +77,14 @@ sf and fs corners and at the crossings of the ranges, which CI does not run.
 | ctrl_sequence (own)    | 0 errors         | 0 at every corner                       | met     |
 | predict_curve (own)    | 0.15 mV          | 0.54 mV (tt seed 4)                     | pending |
 | predict_step (own)     | 0.10 mV          | 0.131 mV (tt seed 4)                    | pending |
-| startup_slow_overshoot (own) | 1%         | 1.32% (ff_hot); 0.10% ss_cold, 0.014% tt | pending |
+| startup_slow_overshoot (own) | 1%         | 1.32% (ff_hot); 0.41% ss_cold, 0.014% tt | pending |
 | startup_en (own)       | 0.1%             | 0.045% (ss_cold)                        | met     |
 | startup_en_overshoot (own) | 1%           | 0.037% (ss_cold)                        | met     |
-| psrr_vref_op (own)     | 1.10 to 1.30 V   | 1.128 to 1.272 V                        | met     |
+| startup_phase (own)    | 0.1%             | 0.00046% (ss_cold), eight clock phases  | met     |
+| startup_phase_overshoot (own) | 1%        | 0.0000014% (ff_hot)                     | met     |
+| startup_phase_en (own) | 0.1%             | 0.042% (ss_cold), four clock phases     | met     |
+| startup_phase_en_overshoot (own) | 1%     | 0.0000016% (ff_hot)                     | met     |
+| psrr_vref_op (own)     | 1.10 to 1.30 V   | 1.129 to 1.272 V                        | met     |
 | model_trip17 (own)     | 14 to 20 C       | 15.46 to 18.56 C                        | met     |
 | model_trip52 (own)     | 49 to 55 C       | 50.46 to 53.43 C                        | met     |
 | line_step (own)        | 5 mV             | 8.09 mV (ff_hot); 5.42 tt, 5.97 ss_cold | pending |
@@ -86,16 +92,18 @@ sf and fs corners and at the crossings of the ranges, which CI does not run.
 | core_ok_once_* (own)   | exactly 1        | 1 in whole, hunt, enstart and slowramp, every corner | met |
 | res_noise (own)        | 0.97 to 1.03     | 1.00                                    | met     |
 
-That run ended SIGNOFF FAIL, although its spec group was OPEN: of the three
-planted faults of the configuration (core amplifier inputs exchanged,
-comparator threshold taps exchanged, debounce count one short) two turned
-their rows from pass to fail, but on the copy with the threshold taps
-exchanged the model bench at ff_hot found no operating point without the
-transient fallback, so that fault could not be judged there. It is now an
-own pending row, and a full run with it has not been made. The layout fault
-of the core turns its row from pass to fail in signoff/bgr_core.toml. The forced handovers move VREF by the
-steady step between members at the corner temperature and no more than
-0.85 mV beyond it. Four rows stay open with their best figures after
+That run ended SIGNOFF FAIL, although its spec group was OPEN and every
+planted fault turned its row from pass to fail: the three faults of the
+configuration (core amplifier inputs exchanged, comparator threshold taps
+exchanged, debounce count one short) were all judged, so the pending row
+that had held the threshold-tap fault open at ff_hot matched nothing and
+the faults group failed on it. That row is now removed, and a full run
+without it has not been made. The layout fault of the core turns its row
+from pass to fail in signoff/bgr_core.toml. At ss_cold one operating point
+of the psrr bench was found only by ngspice's transient fallback, which the
+command reports as a note (design note 39). The forced handovers move VREF
+by the steady step between members at the corner temperature and no more
+than 0.85 mV beyond it. Four rows stay open with their best figures after
 recorded attempts: predict_curve and predict_step (design note 11, one set
 of curvature constants for every corner, not fitted again after the
 amplifier changes of notes 36 and 37), the slow-ramp overshoot at ff_hot
